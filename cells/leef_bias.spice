@@ -1,0 +1,1 @@
+* leef_bias placeholder
