@@ -1,1 +1,22 @@
-* leef_xquad placeholder
+* leef_xquad: all-npn translinear X stage with a folded, bypassed output
+.subckt leef_xquad y x o a f vcl nb pb vdd vss
+
+* Y level shift, one Io unit from each line
+xma a pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io unit; long L keeps Y at high impedance
+xq1 a a y vss npn13G2 Nx=1  $ at Io, the same VBE density as each push device
+xmy y nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ takes Io back out of Y
+
+* push pair, 2 Io at rest, so Rx = VT/(2 Io)
+xq3a f a x vss npn13G2 Nx=1  $ two separate devices at Io each
+xq3b f a x vss npn13G2 Nx=1
+xmxa x nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ X sink: Rx rests on this MOS ratio, not on the npn areas
+xmxb x nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* fold, 4 Io in, 2 Io - ix out at o
+xmfa f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfb f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfc f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfd f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmg o vcl f vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ common gate; it also clamps the push collectors, f = vcl + VSG
+xcb f o cap_cmim w=25.8u l=25.8u  $ 1 pF: carries the signal past the slow source node of the common gate above a few MHz
+.ends

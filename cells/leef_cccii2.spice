@@ -1,0 +1,50 @@
+* leef_cccii2: the v2 integrator conveyor with the LP output, C2 and its fsel-tracking lead resistor
+.subckt leef_cccii2 v2 v1 ihp ilp vgnd io vcl f0 f1 f2 f3 rdyb vdd vss
+
+* Io lines
+xmnd io io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every sink
+xmnp pb io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpd pb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every source
+
+* +ix2 into C1 and to the HP pin through an npn line
+xqm v2 vgnd d am fm vcl io pb vdd vss leef_xquad
+xqd d d vss vss npn13G2 Nx=1  $ carries 2 Io - ix2
+xqo1 v1 d vss vss npn13G2 Nx=1  $ unity replicas; Vce is the pin level, about vgnd
+xqo2 ihp d vss vss npn13G2 Nx=1
+xc1a v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 Io given back
+xc1b v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc2a ihp pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc2b ihp pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* -ix2 to the LP pin, its own X stage
+xql v2 vgnd ilp al fl vcl io pb vdd vss leef_xquad
+xcla ilp io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 Io taken back
+xclb ilp io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* C2 and its short
+xc2 v2 c2b cap_cmim w=36.5u l=36.5u  $ 2 pF
+xsc v2 rdyb vgnd vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds C2 empty until bias-ready
+
+* lead resistor Rz = R/(fsel + 1): 16 equal units of rppd and switch, so Rz/Rx holds at every code
+xrr00 c2b zr0 vss rppd w=1u l=5u  $ unit about 1.4 kOhm; with its switch share, 300 Ohm at fsel = 5
+xsr0 zr0 vdd vgnd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ always on, matches the switched units
+xrr10 c2b zr1 vss rppd w=1u l=5u
+xsr1 zr1 f0 vgnd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrr20 c2b zr2 vss rppd w=1u l=5u
+xrr21 c2b zr2 vss rppd w=1u l=5u
+xsr2 zr2 f1 vgnd vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrr30 c2b zr3 vss rppd w=1u l=5u
+xrr31 c2b zr3 vss rppd w=1u l=5u
+xrr32 c2b zr3 vss rppd w=1u l=5u
+xrr33 c2b zr3 vss rppd w=1u l=5u
+xsr3 zr3 f2 vgnd vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xrr40 c2b zr4 vss rppd w=1u l=5u
+xrr41 c2b zr4 vss rppd w=1u l=5u
+xrr42 c2b zr4 vss rppd w=1u l=5u
+xrr43 c2b zr4 vss rppd w=1u l=5u
+xrr44 c2b zr4 vss rppd w=1u l=5u
+xrr45 c2b zr4 vss rppd w=1u l=5u
+xrr46 c2b zr4 vss rppd w=1u l=5u
+xrr47 c2b zr4 vss rppd w=1u l=5u
+xsr4 zr4 f3 vgnd vss sg13_hv_nmos w=32u l=0.45u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+.ends

@@ -1,0 +1,1 @@
+"""Post-processing for the LEEF filter testbenches."""

@@ -1,0 +1,259 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from leef import measure
+from leef.wrdata import DataError, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+F0, Q, GAIN = 10e6, 1.3, 0.8
+KINDS = ("lp", "bp", "hp", "notch", "ap")
+
+
+def biquad(frequency, f0, q, kind):
+    # Written out apart from leef.measure so a sign slip there is caught.
+    x = np.asarray(frequency) / f0
+    denominator = 1 - x**2 + 1j * x / q
+    numerator = {"lp": 1, "bp": -1j * x / q, "hp": -x**2, "notch": 1 - x**2, "ap": 1 - x**2 - 1j * x / q}[kind]
+    return numerator / denominator
+
+
+def write_wrdata(path, scale_name, scale, vectors):
+    """Write a table the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    names, columns = [scale_name], [np.asarray(scale, dtype=float)]
+    for name, values in vectors.items():
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(np.asarray(values, dtype=float))
+    lines = [" " + "".join(f"{name:<16s}" for name in names)]
+    for row in np.column_stack(columns):
+        lines.append(" " + "".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sweep(start=1e5, stop=1e8, per_decade=40):
+    return np.geomspace(start, stop, int(round(per_decade * math.log10(stop / start))) + 1)
+
+
+def biquad_file(path, frequency=None, gain=GAIN, f0=F0, q=Q):
+    frequency = sweep() if frequency is None else frequency
+    vectors = {kind: gain * biquad(frequency, f0, q, kind) for kind in KINDS}
+    return write_wrdata(path, "frequency", frequency, vectors)
+
+
+def figures(*argv, capsys):
+    assert measure.main([str(arg) for arg in argv]) == 0
+    out = capsys.readouterr().out
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+def fails(*argv, capsys):
+    assert measure.main([str(arg) for arg in argv]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.strip().splitlines()) == 1
+    return captured.err
+
+
+# reader
+
+def test_reads_ngspice_layout(tmp_path):
+    # Rows as ngspice writes them, trailing blanks included.
+    text = (" frequency       v(out)          v(out)          v(in)           v(in)          \n"
+            " 1.00000000e+03  9.99960523e-01 -6.28293727e-03  1.00000000e+00  0.00000000e+00 \n"
+            " 3.16227766e+03  9.99605372e-01 -1.98613356e-02  1.00000000e+00  0.00000000e+00 \n"
+            " 1.00000000e+04  9.96067682e-01 -6.25847783e-02  1.00000000e+00  0.00000000e+00 \n")
+    (tmp_path / "ac.txt").write_text(text)
+    table = read_wrdata(tmp_path / "ac.txt")
+    assert table.scale_name == "frequency"
+    assert table.scale[2] == 1e4
+    assert table.complex("v(out)")[1] == pytest.approx(0.999605372 - 0.0198613356j)
+    assert table.complex("v(in)")[2] == 1.0
+
+
+# response
+
+@pytest.mark.parametrize("gain", [GAIN, -3e-6])
+def test_response_recovers_biquad(tmp_path, capsys, gain):
+    result = figures("response", biquad_file(tmp_path / "ac.txt", gain=gain), capsys=capsys)
+    assert result["f0_mhz"] == pytest.approx(F0 / 1e6, rel=0.01)
+    assert result["q"] == pytest.approx(Q, rel=0.01)
+    assert result["gain"] == pytest.approx(gain, rel=0.01)
+    assert result["shape_error_pct"] < 0.01
+    assert result["notch_depth_db"] < -60
+
+
+def test_response_catches_lp_hp_swap(tmp_path, capsys):
+    frequency = sweep()
+    vectors = {kind: GAIN * biquad(frequency, F0, Q, kind) for kind in KINDS}
+    vectors["lp"], vectors["hp"] = vectors["hp"], vectors["lp"]
+    write_wrdata(tmp_path / "ac.txt", "frequency", frequency, vectors)
+    assert figures("response", tmp_path / "ac.txt", capsys=capsys)["shape_error_pct"] > 50
+
+
+@pytest.mark.parametrize("kind, factor", [("bp", -1), ("lp", 2), ("bp", 2), ("hp", 2), ("notch", 2), ("ap", 2)])
+def test_response_catches_one_bad_output(tmp_path, capsys, kind, factor):
+    frequency = sweep()
+    vectors = {name: GAIN * biquad(frequency, F0, Q, name) for name in KINDS}
+    vectors[kind] = factor * vectors[kind]
+    write_wrdata(tmp_path / "ac.txt", "frequency", frequency, vectors)
+    assert figures("response", tmp_path / "ac.txt", capsys=capsys)["shape_error_pct"] > 20
+
+
+@pytest.mark.parametrize("kind", ["lp", "ap"])
+def test_shape_error_is_the_largest_deviation(tmp_path, capsys, kind):
+    # One point off by 5% of G barely moves the fit.
+    frequency = sweep()
+    vectors = {name: GAIN * biquad(frequency, F0, Q, name) for name in KINDS}
+    vectors[kind][80] += 0.05 * GAIN
+    write_wrdata(tmp_path / "ac.txt", "frequency", frequency, vectors)
+    assert figures("response", tmp_path / "ac.txt", capsys=capsys)["shape_error_pct"] == pytest.approx(5, abs=0.3)
+
+
+def test_notch_depth_of_shallow_notch(tmp_path, capsys):
+    # 1% of the band-pass left in the notch sum, -40 dB at f0
+    frequency = sweep()
+    vectors = {kind: GAIN * biquad(frequency, F0, Q, kind) for kind in KINDS}
+    vectors["notch"] = vectors["notch"] + 0.01 * vectors["bp"]
+    write_wrdata(tmp_path / "ac.txt", "frequency", frequency, vectors)
+    assert figures("response", tmp_path / "ac.txt", capsys=capsys)["notch_depth_db"] == pytest.approx(-40, abs=0.3)
+
+
+# drift
+
+@pytest.mark.parametrize("cold, hot, worst", [(9.6e6, 10.2e6, 4.0), (9.9e6, 10.5e6, 5.0)])
+def test_drift_takes_worst_end(tmp_path, capsys, cold, hot, worst):
+    frequency = sweep(1e6, 1e8, 100)
+    vectors = {f"bp_{label}": GAIN * biquad(frequency, f0, 2.0, "bp")
+               for label, f0 in (("m40", cold), ("27", F0), ("85", hot))}
+    write_wrdata(tmp_path / "drift.txt", "frequency", frequency, vectors)
+    result = figures("drift", tmp_path / "drift.txt", capsys=capsys)
+    assert result["f0_m40_mhz"] == pytest.approx(cold / 1e6, rel=1e-3)
+    assert result["f0_27_mhz"] == pytest.approx(F0 / 1e6, rel=1e-3)
+    assert result["f0_85_mhz"] == pytest.approx(hot / 1e6, rel=1e-3)
+    assert result["f0_drift_pct"] == pytest.approx(worst, abs=0.05)
+
+
+# quality
+
+@pytest.mark.parametrize("q1, q4", [(1.0, 4.0), (1.05, 3.6)])
+def test_quality(tmp_path, capsys, q1, q4):
+    frequency = sweep(1e6, 1e8, 40)
+    vectors = {"bp_q1": 2e-6 * biquad(frequency, 9e6, q1, "bp"),
+               "bp_q4": 2e-6 * biquad(frequency, 11e6, q4, "bp")}
+    write_wrdata(tmp_path / "q.txt", "frequency", frequency, vectors)
+    result = figures("quality", tmp_path / "q.txt", capsys=capsys)
+    assert result["q1"] == pytest.approx(q1, rel=0.01)
+    assert result["q4"] == pytest.approx(q4, rel=0.01)
+    assert result["q1_error_pct"] == pytest.approx(100 * abs(q1 - 1) / 1, abs=0.5)
+    assert result["q4_error_pct"] == pytest.approx(100 * abs(q4 - 4) / 4, abs=0.5)
+
+
+# thd
+
+def jittered_time(stop, mean_step, seed=1):
+    steps = mean_step * np.random.default_rng(seed).uniform(0.2, 1.8, int(1.2 * stop / mean_step))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < stop], stop)
+
+
+def test_thd_on_uneven_steps(tmp_path, capsys):
+    frequency = 1e6
+    time = jittered_time(12 / frequency, 1 / (80 * frequency))
+    harmonic = 10 ** (-40 / 20) / math.sqrt(2)
+    phase = 2 * math.pi * frequency * time + 0.7
+    lp = 0.1 + 2e-6 * (np.sin(phase) + harmonic * np.sin(2 * phase + 0.3) + harmonic * np.cos(3 * phase))
+    write_wrdata(tmp_path / "thd.txt", "time", time, {"lp": lp})
+    result = figures("thd", tmp_path / "thd.txt", "--freq", frequency, "--periods", 10, capsys=capsys)
+    assert result["thd_dbc"] == pytest.approx(-40, abs=0.3)
+    assert result["fundamental"] == pytest.approx(2e-6, rel=0.01)
+
+
+# settle
+
+@pytest.mark.parametrize("step", [1.0, -1.0])
+def test_settle_on_exponential(tmp_path, capsys, step):
+    # Steps of 30 and 130 ns in turn put the 2% crossing (735 ns) mid-step,
+    # so it must be interpolated to land within 2%.
+    edge, tau = 1e-6, 0.1879e-6
+    time = edge + np.concatenate([[-1e-6, -0.5e-6], np.cumsum(np.tile([30e-9, 130e-9], 44)) - 30e-9])
+    lp = 0.3 + step * np.where(time > edge, 1 - np.exp(-(time - edge) / tau), 0.0)
+    write_wrdata(tmp_path / "wake.txt", "time", time, {"lp": lp})
+    result = figures("settle", tmp_path / "wake.txt", "--edge", edge, "--tol", 0.02, "--vector", "lp",
+                     capsys=capsys)
+    assert result["settle_us"] == pytest.approx(tau * math.log(50) * 1e6, rel=0.02)
+
+
+# failures
+
+def test_missing_file_fails_from_the_shell(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "leef.measure", "response", str(tmp_path / "none.txt")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert len(run.stderr.strip().splitlines()) == 1
+    assert "no such file" in run.stderr
+
+
+DAMAGE = {
+    "text": (lambda lines: lines[:5] + [lines[5].replace("e-0", "x-0", 1)] + lines[6:], "not a number"),
+    "columns": (lambda lines: lines[:5] + [lines[5] + " 1.0"] + lines[6:], "columns"),
+    "nan": (lambda lines: lines[:5] + [" ".join(lines[5].split()[:-1] + ["nan"])] + lines[6:], "NaN"),
+    "vector": (lambda lines: [lines[0].replace("ap ", "xx ")] + lines[1:], "no vector 'ap'"),
+    "short": (lambda lines: lines[:3], "data rows"),
+    "band": (lambda lines: [lines[0]] + lines[50:], "does not cover"),
+    "header": (lambda lines: [lines[0].replace("frequency", "v(out)   ")] + lines[1:], "expected frequency or time"),
+    "empty": (lambda lines: [], "empty"),
+}
+
+
+@pytest.mark.parametrize("damage", DAMAGE)
+def test_garbled_response_file_fails(tmp_path, capsys, damage):
+    change, reason = DAMAGE[damage]
+    path = biquad_file(tmp_path / "ac.txt")
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    assert reason in fails("response", path, capsys=capsys)
+
+
+def test_zero_response_fails(tmp_path, capsys):
+    path = biquad_file(tmp_path / "ac.txt", gain=0.0)
+    assert "zero" in fails("response", path, capsys=capsys)
+
+
+def test_drift_peak_at_sweep_edge_fails(tmp_path, capsys):
+    frequency = sweep(1e6, 1e8, 40)
+    vectors = {f"bp_{label}": biquad(frequency, f0, 2.0, "bp")
+               for label, f0 in (("m40", 10e6), ("27", 10e6), ("85", 5e5))}
+    write_wrdata(tmp_path / "drift.txt", "frequency", frequency, vectors)
+    assert "edge of the sweep" in fails("drift", tmp_path / "drift.txt", capsys=capsys)
+
+
+def test_short_thd_record_fails(tmp_path, capsys):
+    time = np.linspace(0, 5e-6, 1001)
+    write_wrdata(tmp_path / "thd.txt", "time", time, {"lp": np.sin(2e6 * math.pi * time)})
+    assert "shorter" in fails("thd", tmp_path / "thd.txt", "--freq", 1e6, "--periods", 10, capsys=capsys)
+
+
+def test_unsettled_record_fails(tmp_path, capsys):
+    time = np.linspace(0, 4e-6, 401)
+    write_wrdata(tmp_path / "wake.txt", "time", time, {"lp": np.where(time > 1e-6, np.sin(1e7 * time), 0)})
+    assert "settle" in fails("settle", tmp_path / "wake.txt", "--edge", 1e-6, capsys=capsys)
+
+
+def test_wrong_scale_fails(tmp_path, capsys):
+    path = biquad_file(tmp_path / "ac.txt")
+    assert "expected time" in fails("settle", path, "--edge", 1e-6, capsys=capsys)
+
+
+def test_reader_rejects_repeated_scale(tmp_path):
+    (tmp_path / "x.txt").write_text(" time lp time hp\n 0 1 0 1\n 1 2 1 2\n 2 3 2 3\n")
+    with pytest.raises(DataError, match="wr_singlescale"):
+        read_wrdata(tmp_path / "x.txt")
