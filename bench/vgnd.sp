@@ -1,37 +1,46 @@
-vgnd buffer loop gain and output impedance
+LEEF vgnd: loop gain of the signal-ground buffer with the filter as its load, and Zg at f0
+.include $ROOT/cells/leef_cccii1.spice
+.include $ROOT/cells/leef_cccii2.spice
+.include $ROOT/cells/leef_cccii3.spice
+.include $ROOT/cells/leef_core.spice
+.include $ROOT/bench/fixture.spice
 
-* supplies and bias
 vsup vdd 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
-vref vref 0 1.0
-iivg 0 ivg 1.6u
+vsupd vddd 0 {vddd}
+vsupl vdl 0 {vdd}
+ven en 0 {vddd}
 
-xbuf vdd 0 vref ivg en enb vgnd vfb leef_vgnd
+* the filter with the buffer's sense input brought out
+xdrive 0 en enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_tb_drive fsel=5 qsel=0 gsel=0
+xa vdd vddd 0 ina lpa bpa hpa vga vfb enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_core_open
+isa 0 sa dc 0
+xsa ina vga sa 0 leef_tb_source
+xla lpa vga vdl 0 leef_tb_load
+xba bpa vga vdl 0 leef_tb_load
+xha hpa vga vdl 0 leef_tb_load
 
 * loop break: closed at DC, open with ac injection at vfb
-lbreak vgnd vfb 1G
+lbreak vga vfb 1G
 cbreak vfb inject 1
 vinject inject 0 dc 0 ac 1
-itest 0 vgnd dc 0 ac 0
+itest 0 vga dc 0 ac 0
 
-* load, to be replaced by the filter
-cload vgnd 0 2p
-rload vgnd vload 10k
-vload vload 0 1.0
+* The whole filter finds no operating point with the default gmin and no shunt; 1e-10 S across
+* junctions and 1 pS from every node to ground are far below every conductance that matters here.
+.option gmin=1e-10 rshunt=1e12
+.include $ROOT/bench/leef_nodeset_open.spice
 
 .control
 set num_threads=1
-
 op
-let offset_mv = (v(vgnd) - v(vref)) * 1000
-let idd_ua = -i(vsup) * 1e6
-echo "offset_mv = $&offset_mv"
-echo "idd_ua = $&idd_ua"
+let iin_dc_ua = i(v.xsa.vm) * 1e6
+echo "iin_dc_ua = $&iin_dc_ua"
+let vgnd_v = v(vga)
+echo "vgnd_v = $&vgnd_v"
 
 * loop gain
 ac dec 40 10 1G
-let loop = -v(vgnd) / v(vfb)
+let loop = -v(vga) / v(vfb)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 meas ac ugf_hz when loop_db=0 fall=1
@@ -42,17 +51,16 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "ugf_mhz = $&ugf_mhz"
 set loop_plot = $curplot
 
-* Zg with the loop closed. With vfb ac-grounded the loop is open, so
-* Zg = Zopen / (1 + T) by Blackman's formula at this break point.
+* Zg with the loop closed: with the injection off the loop is open at the break,
+* so Zg = Zopen / (1 + T)
 alter itest acmag=1
 alter vinject acmag=0
 ac dec 40 10 1G
-let zg = v(vgnd) / (1 + {$loop_plot}.loop)
+let zg = v(vga) / (1 + {$loop_plot}.loop)
 let zg_mag = abs(zg)
 let zg_deg = 180 / pi * cph(zg)
 meas ac zg_ohm find zg_mag at=10e6
 meas ac zg_phase_deg find zg_deg at=10e6
-
 echo "zg_ohm = $&zg_ohm"
 echo "zg_phase_deg = $&zg_phase_deg"
 .endc

@@ -1,4 +1,6 @@
 * leef_cccii2: the v2 integrator conveyor with the LP output, C2 and its fsel-tracking lead resistor
+* Every npn13G2 runs with selft=0. At a few uW the self-heating rise is under 0.2 K, and the
+* model's thermal node returns NaN at zero current, which stopped the operating point of the filter.
 .subckt leef_cccii2 v2 v1 ihp ilp vgnd io vcl f0 f1 f2 f3 rdyb vdd vss
 
 * Io lines
@@ -8,9 +10,9 @@ xmpd pb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $
 
 * +ix2 into C1 and to the HP pin through an npn line
 xqm v2 vgnd d am fm vcl io pb vdd vss leef_xquad
-xqd d d vss vss npn13G2 Nx=1  $ carries 2 Io - ix2
-xqo1 v1 d vss vss npn13G2 Nx=1  $ unity replicas; Vce is the pin level, about vgnd
-xqo2 ihp d vss vss npn13G2 Nx=1
+xqd d d vss vss npn13G2 Nx=1 selft=0  $ carries 2 Io - ix2
+xqo1 v1 d vss vss npn13G2 Nx=1 selft=0  $ unity replicas; Vce is the pin level, about vgnd
+xqo2 ihp d vss vss npn13G2 Nx=1 selft=0
 xc1a v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 Io given back
 xc1b v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc2a ihp pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,4 +1,6 @@
 * leef_vgnd: signal-ground buffer
+* Every npn13G2 runs with selft=0. At a few uW the self-heating rise is under 0.2 K, and the
+* model's thermal node returns NaN at zero current, which stopped the operating point of the filter.
 .subckt leef_vgnd vdd vss vref ivg en enb vgnd vfb
 
 * ivg input and sinks
@@ -15,7 +17,7 @@ xref_fp2 vbp vbp pbias vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=
 xsrc_vbn vbn pbias vdd vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ unit source, 1.6 uA
 xref_fn1 vbn vbn qref vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ two float units at 0.8 uA each
 xref_fn2 vbn vbn qref vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xref_q qref qref vss vss npn13G2 Nx=1  $ one output npn at 1.6 uA
+xref_q qref qref vss vss npn13G2 Nx=1 selft=0  $ one output npn at 1.6 uA
 
 * cascode bias
 xsrc_casc vcasc pbias vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ quarter unit, 0.4 uA
@@ -43,11 +45,11 @@ xout_p2 vgnd pgate vdd vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd
 xout_p3 vgnd pgate vdd vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xout_p4 vgnd pgate vdd vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xout_p5 vgnd pgate vdd vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xout_q1 vgnd nbase vss vss npn13G2 Nx=1  $ npn sink for gm per uA; Vce = vgnd
-xout_q2 vgnd nbase vss vss npn13G2 Nx=1
-xout_q3 vgnd nbase vss vss npn13G2 Nx=1
-xout_q4 vgnd nbase vss vss npn13G2 Nx=1
-xout_q5 vgnd nbase vss vss npn13G2 Nx=1
+xout_q1 vgnd nbase vss vss npn13G2 Nx=1 selft=0  $ npn sink for gm per uA; Vce = vgnd
+xout_q2 vgnd nbase vss vss npn13G2 Nx=1 selft=0
+xout_q3 vgnd nbase vss vss npn13G2 Nx=1 selft=0
+xout_q4 vgnd nbase vss vss npn13G2 Nx=1 selft=0
+xout_q5 vgnd nbase vss vss npn13G2 Nx=1 selft=0
 
 * compensation
 * Cc returns to the cascode source (comp), not to nbase. This removes the feedforward

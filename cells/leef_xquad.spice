@@ -1,14 +1,16 @@
 * leef_xquad: all-npn translinear X stage with a folded, bypassed output
+* Every npn13G2 runs with selft=0. At a few uW the self-heating rise is under 0.2 K, and the
+* model's thermal node returns NaN at zero current, which stopped the operating point of the filter.
 .subckt leef_xquad y x o a f vcl nb pb vdd vss
 
 * Y level shift, one Io unit from each line
 xma a pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io unit; long L keeps Y at high impedance
-xq1 a a y vss npn13G2 Nx=1  $ at Io, the same VBE density as each push device
+xq1 a a y vss npn13G2 Nx=1 selft=0  $ at Io, the same VBE density as each push device
 xmy y nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ takes Io back out of Y
 
 * push pair, 2 Io at rest, so Rx = VT/(2 Io)
-xq3a f a x vss npn13G2 Nx=1  $ two separate devices at Io each
-xq3b f a x vss npn13G2 Nx=1
+xq3a f a x vss npn13G2 Nx=1 selft=0  $ two separate devices at Io each
+xq3b f a x vss npn13G2 Nx=1 selft=0
 xmxa x nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ X sink: Rx rests on this MOS ratio, not on the npn areas
 xmxb x nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

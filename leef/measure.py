@@ -289,6 +289,48 @@ def settle(table, edge, tolerance=0.02, vector="lp"):
     return {"settle_us": max(crossing - edge, 0.0) * 1e6}
 
 
+# headroom
+
+def read_show_table(path):
+    """Devices and their vbe and vbc from an ngspice `show q : vbe vbc` listing."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error.strerror}") from None
+    devices, vbe, vbc = [], [], []
+    for words in lines:
+        key = words[0]
+        if key == "device":
+            devices.extend(words[1:])
+        elif key in ("vbe", "vbc"):
+            try:
+                values = [float(word) for word in words[1:]]
+            except ValueError:
+                raise DataError(f"{path}: unreadable {key} row: {' '.join(words)}") from None
+            (vbe if key == "vbe" else vbc).extend(values)
+        elif key == "model" or (len(words) > 1 and words[1] == "Vertical"):
+            continue
+        else:
+            raise DataError(f"{path}: unexpected line: {' '.join(words)}")
+    if not devices:
+        raise DataError(f"{path}: no devices listed")
+    if not len(devices) == len(vbe) == len(vbc):
+        raise DataError(f"{path}: {len(devices)} devices but {len(vbe)} vbe and {len(vbc)} vbc values")
+    return devices, np.array(vbe), np.array(vbc)
+
+
+def headroom(path, prefix):
+    """Largest collector-emitter voltage (vbe - vbc) among the devices under a name prefix."""
+    devices, vbe, vbc = read_show_table(path)
+    chosen = [index for index, name in enumerate(devices) if name.startswith(prefix)]
+    if not chosen:
+        raise DataError(f"{path}: no device under {prefix}")
+    vce = vbe[chosen] - vbc[chosen]
+    worst = chosen[int(np.argmax(vce))]
+    return {"vce_max_v": float(np.max(vce)), "npn_count": len(chosen)}, devices[worst]
+
+
 # command line
 
 class _Parser(argparse.ArgumentParser):
@@ -355,6 +397,10 @@ def _parser():
     command.add_argument("--periods", type=_count, required=True, help="whole periods at the end of the record")
     command.add_argument("--vector", default="lp")
 
+    command = commands.add_parser("headroom", help="largest Vce from an ngspice show listing")
+    command.add_argument("file")
+    command.add_argument("--prefix", required=True, help="device name prefix, such as q.xa.xdut.")
+
     command = commands.add_parser("settle", help="settling time after an edge")
     command.add_argument("file")
     command.add_argument("--edge", type=_number, required=True, help="edge time in s")
@@ -364,6 +410,10 @@ def _parser():
 
 
 def _run(arguments):
+    if arguments.command == "headroom":
+        figures, worst = headroom(arguments.file, arguments.prefix)
+        print(f"worst device: {worst}", file=sys.stderr)
+        return figures
     table = read_wrdata(arguments.file)
     expected = "time" if arguments.command in ("thd", "settle") else "frequency"
     if table.scale_name != expected:

@@ -257,3 +257,45 @@ def test_reader_rejects_repeated_scale(tmp_path):
     (tmp_path / "x.txt").write_text(" time lp time hp\n 0 1 0 1\n 1 2 1 2\n 2 3 2 3\n")
     with pytest.raises(DataError, match="wr_singlescale"):
         read_wrdata(tmp_path / "x.txt")
+
+
+# headroom
+
+SHOW_LISTING = """ VBIC: Vertical Bipolar Inter-Company Model
+     device     q.xa.xdut.xc1.q1     q.xa.xdut.xc1.q2
+      model xa.xdut.xc1.q1:npn xa.xdut.xc1.q2:npn
+        vbe              0.70               0.80
+        vbc             -0.30              -0.05
+     device     q.xla.xq1
+      model xla.q1:npn
+        vbe              0.70
+        vbc             -1.50
+"""
+
+
+def test_headroom_takes_the_largest_vce_under_the_prefix(tmp_path):
+    path = tmp_path / "show.txt"
+    path.write_text(SHOW_LISTING)
+    figures, worst = measure.headroom(str(path), "q.xa.xdut.")
+    assert figures["vce_max_v"] == pytest.approx(1.0)
+    assert figures["npn_count"] == 2
+    assert worst == "q.xa.xdut.xc1.q1"
+
+
+def test_headroom_worst_in_either_order(tmp_path):
+    path = tmp_path / "show.txt"
+    path.write_text(SHOW_LISTING.replace("-0.30", "-0.01").replace("-0.05", "-0.60"))
+    figures, worst = measure.headroom(str(path), "q.xa.xdut.")
+    assert figures["vce_max_v"] == pytest.approx(1.4)
+    assert worst == "q.xa.xdut.xc1.q2"
+
+
+def test_headroom_garbled_or_missing_fails(tmp_path, capsys):
+    path = tmp_path / "show.txt"
+    path.write_text(SHOW_LISTING.replace("0.80", "0.8x"))
+    assert measure.main(["headroom", str(path), "--prefix", "q.xa."]) == 1
+    assert "unreadable" in capsys.readouterr().err
+    path.write_text(SHOW_LISTING.replace("        vbc             -0.30              -0.05\n", ""))
+    assert measure.main(["headroom", str(path), "--prefix", "q.xa."]) == 1
+    assert measure.main(["headroom", str(tmp_path / "none.txt"), "--prefix", "q.xa."]) == 1
+    assert capsys.readouterr().out == ""

@@ -1,0 +1,55 @@
+* LEEF testbench parts: the filter with its control drive, and the following-stage load
+
+* Control drive: every pin through 1 kOhm from a vddd-level source; en comes from outside.
+.subckt leef_tb_drive vss en enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 params: fsel=5 qsel=0 gsel=0
+ren en enp 1k
+rf0 fs0 fp0 1k
+rf1 fs1 fp1 1k
+rf2 fs2 fp2 1k
+rf3 fs3 fp3 1k
+rq0 qs0 qp0 1k
+rq1 qs1 qp1 1k
+rg0 gs0 gp0 1k
+rg1 gs1 gp1 1k
+vf0 fs0 vss {vddd*(fsel-2*floor(fsel/2))}
+vf1 fs1 vss {vddd*(floor(fsel/2)-2*floor(fsel/4))}
+vf2 fs2 vss {vddd*(floor(fsel/4)-2*floor(fsel/8))}
+vf3 fs3 vss {vddd*(floor(fsel/8)-2*floor(fsel/16))}
+vq0 qs0 vss {vddd*(qsel-2*floor(qsel/2))}
+vq1 qs1 vss {vddd*(floor(qsel/2)-2*floor(qsel/4))}
+vg0 gs0 vss {vddd*(gsel-2*floor(gsel/2))}
+vg1 gs1 vss {vddd*(floor(gsel/2)-2*floor(gsel/4))}
+.ends
+
+* The filter with its control drive
+.subckt leef_tb vdd vddd vss iin ilp ibp ihp vgnd en params: fsel=5 qsel=0 gsel=0
+xdrive vss en enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_tb_drive fsel={fsel} qsel={qsel} gsel={gsel}
+xdut vdd vddd vss iin ilp ibp ihp vgnd enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_core
+.ends
+
+* Following stage: the input of a second LEEF, whose X3 runs at 4 Io, built as four
+* leef_xquad stages at 1.6 uA in parallel with Y on vgnd, so Rx is about 2 kOhm.
+* It has its own supply vdl, so that its bias does not count in the filter's current.
+* The current into the load is read as i(v.XNAME.vm).
+.subckt leef_tb_load pin vgnd vdl vss
+vm pin x 0
+xqa vgnd x o aa fa vcl nb pb vdl vss leef_xquad
+xqb vgnd x o ab fb vcl nb pb vdl vss leef_xquad
+xqc vgnd x o ac fc vcl nb pb vdl vss leef_xquad
+xqd vgnd x o ad fd vcl nb pb vdl vss leef_xquad
+xqo o o vss vss npn13G2 Nx=1 selft=0
+ib vdl nb 1.6u
+xmnd nb nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnp pb nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpd pb pb vdl vdl sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vcl vcl vss 0.7
+.ends
+
+* Input: a current source into the pin with 1 MOhm to vgnd and 50 fF to vss, 1 ns edges in the decks.
+* The source and its capacitance return to vss, so the DC current it sets reaches the filter in full.
+* The current into the pin is read as i(v.XNAME.vm).
+.subckt leef_tb_source pin vgnd src vss
+rsrc src vgnd 1meg
+csrc src vss 50f
+vm src pin 0
+.ends

@@ -1,0 +1,37 @@
+LEEF standby: supply current from vdd and vddd with en low
+.include $ROOT/cells/leef_cccii1.spice
+.include $ROOT/cells/leef_cccii2.spice
+.include $ROOT/cells/leef_cccii3.spice
+.include $ROOT/cells/leef_core.spice
+.include $ROOT/bench/fixture.spice
+
+vsup vdd 0 {vdd}
+vsupd vddd 0 {vddd}
+vsupl vdl 0 {vdd}
+ven en 0 0
+
+xa vdd vddd 0 ina lpa bpa hpa vga en leef_tb fsel=5 qsel=0 gsel=0
+isa 0 sa dc 0
+xsa ina vga sa 0 leef_tb_source
+xla lpa vga vdl 0 leef_tb_load
+xba bpa vga vdl 0 leef_tb_load
+xha hpa vga vdl 0 leef_tb_load
+
+.control
+set num_threads=1
+op
+let iin_dc_ua = i(v.xsa.vm) * 1e6
+echo "iin_dc_ua = $&iin_dc_ua"
+tran 10n 2u
+let isum = -(i(vsup) + i(vsupd))
+meas tran iavg avg isum from=1u to=2u
+meas tran ivdd avg i(vsup) from=1u to=2u
+meas tran ivddd avg i(vsupd) from=1u to=2u
+let idd_na = iavg * 1e9
+let idd_vdd_na = -ivdd * 1e9
+let idd_vddd_na = -ivddd * 1e9
+echo "idd_na = $&idd_na"
+echo "idd_vdd_na = $&idd_vdd_na"
+echo "idd_vddd_na = $&idd_vddd_na"
+.endc
+.end
