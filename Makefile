@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/leef.toml
 CORNER ?= typical
 
-.PHONY: all check test signoff sim cases clean
+.PHONY: all test signoff sim cases clean
 
 # Nothing is compiled: the cells are SPICE and the measurement code is Python.
 # The build step checks that every file a configuration names is present and readable.
@@ -22,20 +22,12 @@ sim:
 signoff:
 	signoff run $(CONFIG)
 
-# Cases that no locked row reaches, with their results written to doc/cases.rst by hand.
-cases: case-q-fsel0 case-q-fsel15 case-wake-q4-g4 case-overload
-
-case-q-fsel0:
-	signoff sim $(CONFIG) case_q_fsel0 --corner $(CORNER)
-
-case-q-fsel15:
-	signoff sim $(CONFIG) case_q_fsel15 --corner $(CORNER)
-
-case-wake-q4-g4:
-	signoff sim $(CONFIG) case_wake_q4_g4 --corner $(CORNER)
-
-case-overload:
-	signoff sim $(CONFIG) case_overload --corner $(CORNER)
+# Cases that no locked row reaches; their results are written down in doc/cases.rst.
+CASES := bench/cases/cases.toml
+cases:
+	@for bench in q_fsel0 q_fsel15 wake_q4_g4 wake_f0_q4 overload; do \
+		signoff sim $(CASES) $$bench --corner $(CORNER); \
+	done
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ xha hpa vga vdl 0 leef_tb_load
 
 * The whole filter finds no operating point with the default gmin and no shunt; 1e-10 S across
 * junctions and 1 pS from every node to ground are far below every conductance that matters here.
-.option gmin=1e-10 rshunt=1e12
+.option gmin=1e-10 rshunt=1e12 method=gear
 .include $ROOT/bench/leef_nodeset.spice
 
 .control

@@ -17,16 +17,20 @@ xla lpa vga vdl 0 leef_tb_load
 xba bpa vga vdl 0 leef_tb_load
 xha hpa vga vdl 0 leef_tb_load
 
+* Power-down finds no operating point without a shunt. 1 pS from every node to ground adds about
+* 4 nA at 3.6 V over the whole filter, which is counted in the figure.
+.option rshunt=1e12 method=gear
+
 .control
 set num_threads=1
 op
 let iin_dc_ua = i(v.xsa.vm) * 1e6
 echo "iin_dc_ua = $&iin_dc_ua"
-tran 10n 2u
+tran 10n 1u
 let isum = -(i(vsup) + i(vsupd))
-meas tran iavg avg isum from=1u to=2u
-meas tran ivdd avg i(vsup) from=1u to=2u
-meas tran ivddd avg i(vsupd) from=1u to=2u
+meas tran iavg avg isum from=0.5u to=1u
+meas tran ivdd avg i(vsup) from=0.5u to=1u
+meas tran ivddd avg i(vsupd) from=0.5u to=1u
 let idd_na = iavg * 1e9
 let idd_vdd_na = -ivdd * 1e9
 let idd_vddd_na = -ivddd * 1e9

@@ -43,11 +43,12 @@ xa vdd vddd en_a_in f0 f1 f2 f3 f0b f1b f2b f3b ima leef_channel
 xb vdd vddd en_b_in f0 f1 f2 f3 f0b f1b f2b f3b imb leef_channel
 xc vdd vddd en_c_in f0 f1 f2 f3 f0b f1b f2b f3b imc leef_channel
 
-.option method=gear
+* KLU: the sparse solver spends most of the run factoring here
+.option method=gear klu
 
 .control
 set num_threads=1
-tran 0.1u 86u 0 50n
+tran 0.1u 86u 0 50n uic
 
 meas tran ia find i(v.xa.vmeas) at=58u
 meas tran ib find i(v.xb.vmeas) at=58u

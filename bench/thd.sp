@@ -19,7 +19,7 @@ xha hpa vga vdl 0 leef_tb_load
 
 * The whole filter finds no operating point with the default gmin and no shunt; 1e-10 S across
 * junctions and 1 pS from every node to ground are far below every conductance that matters here.
-.option gmin=1e-10 rshunt=1e12
+.option gmin=1e-10 rshunt=1e12 method=gear
 .include $ROOT/bench/leef_nodeset.spice
 
 .control
@@ -27,7 +27,7 @@ set num_threads=1
 op
 let iin_dc_ua = i(v.xsa.vm) * 1e6
 echo "iin_dc_ua = $&iin_dc_ua"
-tran 5n 5u 0 5n
+tran 5n 4.5u 0 5n
 let lp = i(v.xla.vm)
 set wr_singlescale
 set wr_vecnames

@@ -21,7 +21,7 @@ xha hpa vga vdl 0 leef_tb_load
 
 * The whole filter finds no operating point with the default gmin and no shunt; 1e-10 S across
 * junctions and 1 pS from every node to ground are far below every conductance that matters here.
-.option gmin=1e-10 rshunt=1e12
+.option gmin=1e-10 rshunt=1e12 method=gear
 .include $ROOT/bench/leef_nodeset.spice
 
 .control
@@ -29,7 +29,7 @@ set num_threads=1
 op
 let iin_dc_ua = i(v.xsa.vm) * 1e6
 echo "iin_dc_ua = $&iin_dc_ua"
-tran 2n 3.5u
+tran 2n 2.5u
 let lp_pos = i(v.xla.vm)
 set wr_singlescale
 set wr_vecnames
@@ -37,7 +37,7 @@ wrdata wake_pos.txt lp_pos
 
 * the other input polarity
 alter vpolarity dc = -1
-tran 2n 3.5u
+tran 2n 2.5u
 let lp_neg = i(v.xla.vm)
 let iin_run_ua = i(v.xsa.vm)[length(time) - 1] * 1e6
 echo "iin_run_ua = $&iin_run_ua"

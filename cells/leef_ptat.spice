@@ -45,6 +45,9 @@ xpe start enb wp vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * msv lifts vcg from vdd, so mna, mnb and mnc open together and the npn get their
 * collector paths. msc pulls pcasc down: left near vdd, it starves the cascodes at
 * -40 C. start rests at the base level in operation, so both are off.
+* 6u x 6u cmim, about 50 fF: start rises in a few ns rather than sub-ns, which
+* the HBT model needs to step through the enable edge at -40 C
+xcst start vss cap_cmim w=6u l=6u
 xmsv vdd start vcg vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsc pcasc start base vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -1,0 +1,39 @@
+# Cases that no locked row reaches; run by make cases, never by CI's sign-off.
+include = "signoff/leef.limits.toml"
+
+[spice]
+options = "reltol=1e-4"
+
+[library]
+cells = ["leef_ptat", "leef_bias", "leef_vgnd", "leef_xquad", "leef_ls"]
+schematic = "cells/{cell}.spice"
+
+[[bench]]
+name = "q_fsel0"
+deck = "bench/cases/q_fsel0.sp"
+post = "python3 -m leef.measure quality $SIGNOFF_DIR/quality.txt"
+minutes = 15
+
+[[bench]]
+name = "q_fsel15"
+deck = "bench/cases/q_fsel15.sp"
+post = "python3 -m leef.measure quality $SIGNOFF_DIR/quality.txt"
+minutes = 15
+
+[[bench]]
+name = "wake_q4_g4"
+deck = "bench/cases/wake_q4_g4.sp"
+post = "python3 -m leef.measure settle $SIGNOFF_DIR/wake_pos.txt --edge 0.2u --vector lp_pos && python3 -m leef.measure settle $SIGNOFF_DIR/wake_neg.txt --edge 0.2u --vector lp_neg"
+minutes = 40
+
+[[bench]]
+name = "wake_f0_q4"
+deck = "bench/cases/wake_f0_q4.sp"
+post = "python3 -m leef.measure settle $SIGNOFF_DIR/wake_pos.txt --edge 0.2u --vector lp_pos && python3 -m leef.measure settle $SIGNOFF_DIR/wake_neg.txt --edge 0.2u --vector lp_neg"
+minutes = 60
+
+[[bench]]
+name = "overload"
+deck = "bench/cases/overload.sp"
+post = "python3 -m leef.measure settle $SIGNOFF_DIR/overload.txt --edge 3u --vector lp_pos"
+minutes = 40

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work, by hand calculation from the kit's model cards, and a
+second set of cases came later from a reading of the plan. This table keeps each finding in our own
+words with its failing case, its severity, what the design does about it and the test or run that
+covers it. A finding whose cover is a part not built yet is listed in ``signoff/pending`` under that
+part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - An inductive Zg on X1 and X2 adds lag to each integrator, and the Q = 4 budget was counted
+       twice (Q = 4 became 5.6).
+     - serious
+     - C1 and C2 and the X terminals of CCCII1 and CCCII2 all return to vgnd, so Zg enters only
+       through parasitics. The lag left in each integrator is cancelled by the lead resistor on C2.
+     - rows q_error_1 and q_error_4 (bench quality); bench vgnd prints zg_ohm and zg_phase_deg
+   * - R2
+     - Collector clamps set from vgnd leave pull replicas at a Vce of 1.6 to 2.15 V.
+     - serious
+     - No clamp is set from vgnd any more. Each push collector sits on the source of its fold
+       common gate, whose gate vcl is one replica VSG below vgnd + VBE, so its Vce is about one VBE.
+       The npn copies drive the output pins, so their Vce is the pin level, about vgnd.
+     - row vce_max (bench headroom), every npn13G2 of the filter at -40 and 85 C
+   * - R3
+     - The PTAT npns sat at a Vce of 2.2 to 2.9 V, where avalanche bends Iptat and f0 by up to 4.6 %.
+     - serious
+     - leef_ptat carries its own NMOS collector cascodes biased from its own current.
+     - rows vce_max and f0_drift
+   * - R4
+     - A fixed lead resistor gives a lead that grows with Io, so Q = 4 came out 5.7 at 2.5 MHz and
+       2.6 at 20 MHz.
+     - serious
+     - Rz on C2 is 16 equal units of rppd and switch, fsel + 1 of them on, so Rz/Rx holds at every
+       code. The first cut needed no lead resistor on C1.
+     - ``make cases`` runs Q at fsel = 0 and 15 (bench/cases), results in doc/cases.rst
+   * - R5
+     - A 1 MOhm source resistance returned to vss drew 1.15 uA from the input at vgnd.
+     - serious
+     - The 1 MOhm returns to vgnd; the source and its 50 fF return to vss (see S2).
+     - every bench prints iin_dc_ua
+   * - R6
+     - LP and the -ix2 term of HP passed through different numbers of mirror stages, so the notch
+       had a floor.
+     - minor
+     - Not removed. ilp comes from an X stage of its own through one fold, while the +ix2 copy into
+       C1 and HP passes the fold and one npn line, because one of the two must invert. The npn line
+       is the fastest stage in the filter.
+     - bench response prints notch_depth_db
+   * - R7
+     - A settle count sized for 1.5 us raises ready at fsel = 0, qsel = 3 with the output far from
+       its final value.
+     - serious
+     - The controller, with its settle table indexed by fsel and qsel, is not built yet.
+     - pending: controller; ``make cases`` runs the wake at fsel = 0 and qsel = 3
+   * - R8
+     - A start-up kick at the enable edge fires before the cell can run on a slow supply ramp, and a
+       dip has no edge.
+     - serious
+     - The start-up is level-sensitive: it injects while en is high and a copy of Iptat is low.
+     - row startup (bench startup: en before, during and after a 50 us ramp, and a dip)
+   * - R9
+     - The always-on controller's leakage on vddd was left out of standby.
+     - serious
+     - Standby counts both supplies. The controller is not built yet.
+     - row standby_current (bench standby); pending: controller
+   * - R10
+     - C1 and C2 started at vss, and the input floated until X3 was biased, so an overload could
+       reverse-bias the X3 push device.
+     - serious
+     - In power-down C1 and C2 are shorted and the input is tied to vgnd; bias-ready releases them.
+     - row wake_settle; ``make cases`` runs the wake at qsel = 3 and gsel = 3 and an overload held
+       across power-down
+   * - R11
+     - The kit draws every npn13G2 with a 10 % area sigma, so single-device ratios give a Q sigma near
+       9 %.
+     - serious
+     - Q rests on MOS ratios: each -k1 ix1 copy is an X stage of its own biased at Io/(qsel + 1)
+       from a PMOS divider, and every Rx rests on its NMOS X sink. The +ix2 copy into C1 still rests
+       on one npn pair.
+     - rows q_error_1_mismatch and q_error_4_mismatch
+   * - R12
+     - The top code gave 19.5 MHz, and untrimmed f0 spreads by -17 to +23 %.
+     - minor
+     - Io = (fsel + 1) Iptat/6. The untrimmed row is printed and gates nothing.
+     - row f0_untrimmed; tuning rows pending with the model
+   * - R13
+     - About 95 CPU-minutes of runs, and a 10 us THD run could pass 3 minutes.
+     - minor
+     - THD on four periods after 0.5 us; startup on the bias blocks alone; standby from the
+       power-down operating point. .ci/run prints its wall time.
+     - .ci/run
+   * - R14
+     - The Q formula was upside down.
+     - minor
+     - Q = (1/k1) sqrt(Rx1 C1 / (Rx2 C2)).
+     - pending: model tests with unequal halves
+   * - S1
+     - With the clamps up before vgnd at an enable edge, or left up when vgnd falls, a collector
+       sees about 2 V; only the operating point is checked.
+     - serious
+     - vcl is derived from the actual vgnd (vgnd + VBE - VSG) and pulled to vss in power-down; the
+       push collectors follow it. The peak Vce through en 1-0-1 is not measured yet.
+     - pending: vce_enable_edges
+   * - S2
+     - A bench source returned to vgnd cancels the current that the vgnd buffer must sink.
+     - serious
+     - The source and its 50 fF return to vss and only the 1 MOhm returns to vgnd. The wake bench
+       runs both input polarities.
+     - row wake_settle (bench wake, +0.25 Io1 then -0.25 Io1)
+   * - S3
+     - bias-ready sensed Iptat alone, so the shorts could open before vgnd was up.
+     - serious
+     - bias-ready rises only when a copy of Iptat, a copy of the selected Io and vgnd are all up.
+     - row wake_settle; ``make cases`` runs the wake at fsel = 0 and qsel = 3

@@ -1,0 +1,67 @@
+# LEEF
+
+LEEF is a current-mode, electronically tuned second-order channel filter for the baseband of a
+duty-cycled low-IF receiver on IHP SG13G2. One current input gives simultaneous low-pass, band-pass
+and high-pass current outputs, and notch and all-pass responses are formed by tying outputs into one
+load. It is the translinear biquad of three second-generation current-controlled conveyors (CCCII)
+and two grounded 2 pF MIM capacitors, with every conveyor current a mirror copy of one PTAT current,
+so that Rx = VT/(2 Io) tracks the bias resistor rather than absolute temperature and f0 stays flat.
+This repository holds the first cut of the whole filter on transistors, in hand-written SPICE.
+
+## Block diagram
+
+```
+            en, fsel, qsel, gsel (vddd)
+                     |
+               leef_ls x 9 ---------------------------------------------+
+                     |                                                  |
+   leef_ptat --> leef_bias --> Io1, Io2, Io3, vcl, bias-ready        switch gates
+                     |    \--> vref --> leef_vgnd --> vgnd              |
+                     v                                                  v
+   iin --> X3 [leef_cccii3] -k3 iin --> v1 (C1) <-- -k1 ix1 [leef_cccii1, Y on v1] -ix1 --> v2 (C2)
+                                         ^                                                 |
+                                         +------------ +ix2 [leef_cccii2, Y on v2] <-------+
+   outputs: ilp (-ix2), ibp (-k1 ix1), ihp (the whole current into C1), each into a load at vgnd
+```
+
+Each conveyor is built from `leef_xquad`: an all-npn translinear X stage whose push collectors are
+folded into a PMOS common gate, so that each output that needs -ix has an X stage of its own and no
+signal passes a PMOS gate line. The cells are in `cells/`, one subcircuit a file.
+
+## Results
+
+The table is copied from `build/signoff/leef.sim.*/spec/table.md` of `signoff sim` runs at the typical
+corner on the schematic netlist (`cells/`, with estimated wire loads). No layout exists yet, and the
+corner runs of `signoff run` are printed by CI.
+
+RESULTS_TABLE
+
+Rows that are not met, and every part not built yet, are listed in `signoff/pending` with the reason.
+
+## Use
+
+Tools this project needs: `signoff` (the project's sign-off command), ngspice 45 with the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and make. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Run every bench through signoff at the typical corner (`CORNER=slow_hot` and so on for the others):
+
+    make sim
+
+Run the tests:
+
+    python3 -m pytest -q tests
+
+`make signoff` runs the whole sign-off (every corner, the mismatch samples and every check), which is
+what CI does after the tests.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block |
+| bench/ | ngspice testbenches, their shared fixture and the operating-point guesses |
+| leef/ | measurement code in Python, run after the benches |
+| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| tests/ | pytest tests of the measurement code |
+| doc/ | design review table, design failures and notes |
