@@ -30,11 +30,27 @@ signal passes a PMOS gate line. The cells are in `cells/`, one subcircuit a file
 
 ## Results
 
-The table is copied from `build/signoff/leef.sim.*/spec/table.md` of `signoff sim` runs at the typical
-corner on the schematic netlist (`cells/`, with estimated wire loads). No layout exists yet, and the
-corner runs of `signoff run` are printed by CI.
+Figures at the typical corner come from `signoff sim signoff/leef.toml BENCH --corner typical` on the
+schematic netlist (`cells/`, with estimated wire loads); the status column is the whole sign-off run
+(`signoff run signoff/leef.toml`, four corners and the mismatch samples) of the same netlist.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Whole run |
+|---|---|---|---|
+| function_typical | at most 5 % | 8.2 % | missed (pending) |
+| function | at most 10 % | 8.2 % | no value at slow_cold (pending) |
+| f0_untrimmed (stretch) | 8.5 to 11.5 MHz | 10.33 MHz | printed |
+| lp_thd | at most -35 dBc | -45.7 dBc | met at every corner |
+| wake_settle | at most 1.5 us | | met at every corner |
+| standby_current | at most 100 nA at 85 C | | met at every corner |
+| startup | at least 0.6 uA | | met at every corner |
+| vce_max | at most 1.2 V | 1.06 V at 85 C | no value at -40 C (pending) |
+| vgnd_stability | at least 45 degrees | 90.3 degrees | no value at three corners (pending) |
+| power | at most 0.35 mW | 0.585 mW | missed (pending) |
+| f0_drift, q_error_1, q_error_4 and the mismatch rows | | | no value where the operating point fails (pending) |
+| model_agreement, ctrl_bench, ctrl_reset, flow rows | | | parts not built yet (pending) |
+
+The response fit at typical gives f0 = 10.33 MHz, Q = 1.04 at the Q = 1 setting, a gain of -0.98 (the
+outputs are inverting) and a notch depth of -28.9 dB at f0.
 
 Rows that are not met, and every part not built yet, are listed in `signoff/pending` with the reason.
 
