@@ -48,9 +48,78 @@ Lead resistor on C1
    fsel = 5, scaled as 1/(fsel + 1).
 
 Operating point of the whole filter
-   The complete filter found no DC operating point with ngspice's default gmin (gmin and source stepping
-   failed, then the transient operating point stopped on a too-small step after almost three minutes).
-   Fix: the decks that need the running operating point set gmin to 1e-10 S.
+   The complete filter found no DC operating point: gmin and source stepping failed, and ngspice's
+   transient fallback then stopped on a too-small step or, worse, ended with nodes still moving (a
+   bench read 0.26 uA through an input whose only DC path carried 0.2 nA). Three causes were found.
+   The npn self-heating node returns NaN at zero current, so every npn13G2 now runs with selft=0
+   (the rise is under 0.2 K at a few uW). The rppd model is singular at the all-zero starting point,
+   so the running-state decks set gmin to 1e-10 S and a 1 pS shunt on every node. A second filter
+   instance in one deck never converged, so every deck holds one filter, and the response bench sums
+   the load currents for the notch and the all-pass. Starting guesses for 214 block-level nodes from
+   one converged typical run (bench/make_nodeset.py) made the typical runs converge, but the whole
+   sign-off run still fails at some corners, at -40 C and for 7 of 10 mismatch samples. This stays
+   open in the pending list.
+
+Load of the following stage
+   With each output loaded by a leef_xquad X input at 1.6 uA (Rx about 8 kOhm), the pin capacitance
+   (55 fF on the HP pin, 25 fF on LP and BP) made a pole near 300 MHz, and the shape error rose from
+   4.8 % with ideal loads to 16 %. The following stage of a LEEF is another LEEF, whose X3 runs at
+   4 Io, so the bench load is now four leef_xquad stages in parallel (Rx about 2 kOhm); the shape
+   error is then 8.2 %, still above the 5 % of the typical row.
+
+Attempts on the shape error at typical
+   Recorded runs, all at the typical corner with the whole filter and the 2 kOhm load: the first
+   whole run gave 8.2 %; a lighter wire estimate on the HP pin (10 fF for 20 fF) gave 7.7 %; a
+   lead resistor 20 % lower gave 8.1 % and 30 % higher 8.3 %; CCCII3 at 6 Io found no operating
+   point. The row stays unmet and listed.
+
+Ringing in the transient benches
+   The wake bench with trapezoidal integration showed the LP output alternating by 25 nA at every
+   time step, so the settling time could not be read. Fix: the transient decks use gear integration.
+
+Temperature changed inside a deck
+   The drift deck sets the temperature with ``option temp`` between three AC runs. The operating point
+   at -40 C after the 27 C run does not converge (the rppd model reports a singular matrix). Not fixed;
+   the drift row is listed as not measured.
+
+PTAT and bias
+-------------
+
+Leaky start-up device
+   A start-up NMOS with its source at vss rested with its gate at VBE and added 7 % to Iptat, more
+   when cold. Fix: its source moved to the base line.
+
+Start-up stalled at -40 C
+   Injecting into the base line saturated the eight npn, and pcasc left near vdd starved the
+   cascodes, so the core stuck at 0.3 nA. Fix: one device lifts vcg from vdd and another pulls pcasc
+   down during start-up.
+
+Detector trip over corners
+   With the detector pull-up fed from vdd, the trip moved from 0.3 to 1.1 uA over corners, above the
+   nominal Iptat at the fast corner and -40 C. Fix: the chain is fed from pcasc, so it also draws
+   nothing once the core runs.
+
+Scaled DAC unit
+   A unit copy with six times the length gave 6.3 times less current, not 6. Fix: six unit devices
+   in the DAC diode behind an NMOS turnaround, so each unit carries Iptat/6.
+
+Slow DAC gate line
+   The DAC gate line (about 0.7 pF) slewed at Iptat, so Io reached 2 % only 0.6 to 0.8 us after en.
+   Fix: smaller units and turnaround devices, 0.39 to 0.54 us.
+
+vgnd-ok threshold
+   The check tripped only at vgnd near vref, and read ready with both inputs at 0 V. Fix: a 1.5:1
+   input pair and a second stage matched to its mirror.
+
+Clamp replica at low codes
+   The vcl replica pulls Iptat out of vcln, so at fsel = 0 its npn carries Io - 5/6 Iptat and vcl
+   falls to 0.03 V. A unit copy that returns Iptat to vcln gave 0.36 V at fsel = 0 and 0.43 V at
+   fsel = 15 in block runs, but it came after the whole sign-off run and is not in this netlist. It
+   is listed as pending.
+
+Start-node capacitor
+   A 50 fF capacitor on the start node slowed the PTAT wake to 1.3 us at the slow corner and -40 C.
+   Its removal came after the whole sign-off run and is not in this netlist either.
 
 Signal ground buffer
 --------------------

@@ -71,6 +71,14 @@ Run the tests:
 `make signoff` runs the whole sign-off (every corner, the mismatch samples and every check), which is
 what CI does after the tests.
 
+## Run times
+
+Wall times of `signoff sim ... --corner typical`, measured while about sixteen ngspice runs shared
+the eight cores, so each run had roughly a third of a core: response (AC) 31 to 48 s, power 183 s,
+wake 338 s and thd 525 s. The aims are 20 s for an AC deck and 3 minutes for a transient on one
+thread; the AC deck and the two long transients miss them, and no uncontended single-thread time was
+taken. The whole sign-off run took 30 minutes on eight cores.
+
 ## Layout of the repository
 
 | Folder | Contents |
