@@ -13,7 +13,7 @@ failures too.
      - Case
      - Result
    * - q_fsel0
-     - Q at Ib1/Ia1 = 1 and 4 with fsel = 0 (Io = Iptat/6), so that the lead resistor on C2 is checked
+     - Q at Ib1/Ia1 = 1 and 4 with fsel = 0 (Io = Iptat/6), so that Rz, the resistor in series with C2, is checked
        at the lowest code
      - failed: ngspice had not finished the operating point after 15 minutes (typical corner, run of
        ``signoff sim bench/cases/cases.toml q_fsel0``). At this code the clamp replica leaves vcl near

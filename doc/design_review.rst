@@ -21,7 +21,7 @@ part.
        twice (Q = 4 became 5.6).
      - serious
      - C1 and C2 and the X terminals of CCCII1 and CCCII2 all return to vgnd, so Zg enters only
-       through parasitics. The lag left in each integrator is cancelled by Rz, the lead resistor on C2.
+       through parasitics. The lag left in each integrator is cancelled by Rz, a resistor in series with C2 that adds a lead.
      - rows q_error_1 and q_error_4 (bench quality); bench vgnd prints zg_ohm and zg_phase_deg
    * - R2
      - Collector clamps set from vgnd leave pull replicas at a Vce of 1.6 to 2.15 V.
