@@ -45,7 +45,8 @@ xmpd pb pb vdl vdl sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vcl vcl vss 0.7
 .ends
 
-* Input: a current source into the pin with 1 MOhm to vgnd and 50 fF to vss, 1 ns edges in the decks.
+* Input: a current source into the pin with 1 MOhm to vgnd and 50 fF to vss. No deck drives it with an
+* edge yet: the inputs are AC, DC or a sine, and the wake deck's 1 ns edge is on en.
 * The source and its capacitance return to vss, so the DC current it sets reaches the filter in full.
 * The current into the pin is read as i(v.XNAME.vm).
 .subckt leef_tb_source pin vgnd src vss

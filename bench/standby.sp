@@ -17,8 +17,9 @@ xla lpa vga vdl 0 leef_tb_load
 xba bpa vga vdl 0 leef_tb_load
 xha hpa vga vdl 0 leef_tb_load
 
-* Power-down finds no operating point without a shunt. 1 pS from every node to ground adds about
-* 4 nA at 3.6 V over the whole filter, which is counted in the figure.
+* Power-down finds no operating point without a shunt. 1 pS from every node to ground draws 1 pA
+* for each volt on a node; over a few thousand nodes at 3.6 V at most about 10 nA (an estimate, not a
+* run), which the figure includes.
 .option rshunt=1e12 method=gear
 
 .control

@@ -252,8 +252,8 @@ xpn8 vgok enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1
 xpn9 iook enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * vcl, the gate of the fold common gates: one replica VSG below vcln, so that every
-* push collector sits near vgnd + VBE. The replica runs at the density of a common gate
-* (2u/0.45u at 2 Io) at the 10 MHz setting.
+* push collector sits near vgnd + VBE. The replica runs at Iptat, about half the density of a
+* common gate (2u/0.45u at 2 Io), so f sits a little above vcln.
 xvr vcl vcl vcln vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvk1 vcl m1 vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one DAC reference unit
 xpnc vcl enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -28,7 +28,7 @@ xc2 v2 c2b cap_cmim w=36.5u l=36.5u  $ 2 pF
 xsc v2 rdyb vgnd vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds C2 empty until bias-ready
 
 * lead resistor Rz = R/(fsel + 1): 16 equal units of rppd and switch, so Rz/Rx holds at every code
-xrr00 c2b zr0 vss rppd w=1u l=5u  $ unit about 1.4 kOhm; with its switch share, 300 Ohm at fsel = 5
+xrr00 c2b zr0 vss rppd w=1u l=5u  $ a unit with its switch is 2.17 kOhm at typical, so Rz is 361 Ohm at fsel = 5
 xsr0 zr0 vdd vgnd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ always on, matches the switched units
 xrr10 c2b zr1 vss rppd w=1u l=5u
 xsr1 zr1 f0 vgnd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix.
-Figures are from hand runs at the typical corner with ideal bias currents unless a sign-off run is named.
+The conveyor figures are from hand runs at the typical corner with ideal bias currents unless a sign-off run
+is named. The entries for the bias blocks, the signal ground buffer and the level shifter come from the block
+runs made while those blocks were designed, at the corners they name.
 
 Conveyors
 ---------
@@ -44,8 +46,9 @@ Input path of CCCII3
 
 Lead resistor on C1
    A lead resistor in series with C1 compensated the loop but added the same lead to the LP and BP outputs,
-   which then led the fit by up to 8 degrees at 3 f0. Fix: the only lead resistor is on C2, 300 Ohm at
-   fsel = 5, scaled as 1/(fsel + 1).
+   which then led the fit by up to 8 degrees at 3 f0. Fix: the only lead resistor is on C2, scaled as
+   1/(fsel + 1). The ideal-bias runs chose 300 Ohm at fsel = 5; the units as built give 361 Ohm
+   (a small-signal run of one unit and its switch at typical), and the whole-filter runs use that.
 
 Operating point of the whole filter
    The complete filter found no DC operating point: gmin and source stepping failed, and ngspice's
