@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/leef.toml
 CORNER ?= typical
 
-.PHONY: all test signoff sim cases clean
+.PHONY: all test signoff sim cases start clean
 
 # Nothing is compiled: the cells are SPICE and the measurement code is Python.
 # The build step checks that every file a configuration names is present and readable.
@@ -28,6 +28,14 @@ cases:
 	@for bench in q_fsel0 q_fsel15 wake_q4_g4 wake_f0_q4 overload; do \
 		signoff sim $(CASES) $$bench --corner $(CORNER); \
 	done
+
+# The running state from two different sets of starts; the two must agree within 1 mV.
+START_RUNS := build/signoff/cases.sim.start_
+start:
+	signoff sim $(CASES) start_a --corner $(CORNER)
+	signoff sim $(CASES) start_b --corner $(CORNER)
+	$(PYTHON) -m leef.measure start $(START_RUNS)a/spec/start_a/$(CORNER)/op.raw \
+		$(START_RUNS)b/spec/start_b/$(CORNER)/op.raw
 
 clean:
 	rm -rf build

@@ -45,12 +45,23 @@ xmpd pb pb vdl vdl sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vcl vcl vss 0.7
 .ends
 
-* Input: a current source into the pin with 1 MOhm to vgnd and 50 fF to vss. No deck drives it with an
-* edge yet: the inputs are AC, DC or a sine, and the wake deck's 1 ns edge is on en.
-* The source and its capacitance return to vss, so the DC current it sets reaches the filter in full.
-* The current into the pin is read as i(v.XNAME.vm).
+* Input: a current source into the pin with 1 MOhm to vgnd and 50 fF to vss. The source and its
+* capacitance return to vss, so the DC current it sets reaches the filter in full, and the 1 MOhm
+* returns to vgnd, so it draws no DC current from the pin. The current into the pin is read as
+* i(v.XNAME.vm).
 .subckt leef_tb_source pin vgnd src vss
 rsrc src vgnd 1meg
 csrc src vss 50f
 vm src pin 0
+.ends
+
+* The filter with the sense input of its vgnd buffer brought out, for the loop-gain bench. The extra
+* level of hierarchy gives its nodes the same names as in leef_tb, so bench/start.spice serves both.
+.subckt leef_tb_open vdd vddd vss iin ilp ibp ihp vgnd vfb en params: fsel=5 qsel=0 gsel=0
+xdrive vss en enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_tb_drive fsel={fsel} qsel={qsel} gsel={gsel}
+xdut vdd vddd vss iin ilp ibp ihp vgnd vfb enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_tb_open_core
+.ends
+
+.subckt leef_tb_open_core vdd vddd vss iin ilp ibp ihp vgnd vfb en fsel0 fsel1 fsel2 fsel3 qsel0 qsel1 gsel0 gsel1
+xcore vdd vddd vss iin ilp ibp ihp vgnd vfb en fsel0 fsel1 fsel2 fsel3 qsel0 qsel1 gsel0 gsel1 leef_core_open
 .ends

@@ -5,14 +5,14 @@ LEEF vgnd: loop gain of the signal-ground buffer with the filter as its load, an
 .include $ROOT/cells/leef_core.spice
 .include $ROOT/bench/fixture.spice
 
+.param fsel=5 qsel=0 gsel=0
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
 vsupl vdl 0 {vdd}
 ven en 0 {vddd}
 
 * the filter with the buffer's sense input brought out
-xdrive 0 en enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_tb_drive fsel=5 qsel=0 gsel=0
-xa vdd vddd 0 ina lpa bpa hpa vga vfb enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_core_open
+xa vdd vddd 0 ina lpa bpa hpa vga vfb en leef_tb_open fsel={fsel} qsel={qsel} gsel={gsel}
 isa 0 sa dc 0
 xsa ina vga sa 0 leef_tb_source
 xla lpa vga vdl 0 leef_tb_load
@@ -25,18 +25,11 @@ cbreak vfb inject 1
 vinject inject 0 dc 0 ac 1
 itest 0 vga dc 0 ac 0
 
-* The whole filter finds no operating point with the default gmin and no shunt; 1e-10 S across
-* junctions and 1 pS from every node to ground are far below every conductance that matters here.
-.option gmin=1e-10 rshunt=1e12
-.include $ROOT/bench/leef_nodeset_open.spice
+.include $ROOT/bench/start.spice
 
 .control
 set num_threads=1
-op
-let iin_dc_ua = i(v.xsa.vm) * 1e6
-echo "iin_dc_ua = $&iin_dc_ua"
-let vgnd_v = v(vga)
-echo "vgnd_v = $&vgnd_v"
+set keepopinfo
 
 * loop gain
 ac dec 40 10 1G
@@ -63,5 +56,10 @@ meas ac zg_ohm find zg_mag at=10e6
 meas ac zg_phase_deg find zg_deg at=10e6
 echo "zg_ohm = $&zg_ohm"
 echo "zg_phase_deg = $&zg_phase_deg"
+
+let iin_dc_ua = op1.i(v.xsa.vm) * 1e6
+let vgnd_v = op1.v(vga)
+echo "iin_dc_ua = $&iin_dc_ua"
+echo "vgnd_v = $&vgnd_v"
 .endc
 .end

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 
+from leef.oppoint import largest_difference, read_op_raw
 from leef.wrdata import DataError, read_wrdata
 
 KINDS = ("lp", "bp", "hp", "notch", "ap")
@@ -247,8 +248,11 @@ def thd(table, frequency, periods, vector="lp", points_per_period=256, harmonics
     }
 
 
-def settle(table, edge, tolerance=0.02, vector="lp"):
-    """Settling time after `edge`, in microseconds.
+def settle(table, edge, tolerance=0.02, vector="lp", end=None, name="settle_us"):
+    """Settling time after `edge`, in microseconds, printed under `name`.
+
+    With `end`, the record is cut there first, so that one record can hold a
+    wake and a later input step.
 
     The final value is the time average over the last 2% of the record and
     the initial value is the last sample at or before the edge. The result
@@ -258,6 +262,11 @@ def settle(table, edge, tolerance=0.02, vector="lp"):
     same as a band of tolerance x |final|.
     """
     time, signal = table.scale, table.real(vector)
+    if end is not None:
+        if not time[0] < end <= time[-1]:
+            raise DataError(f"end at {end:.4g} s is outside the record")
+        keep = time <= end
+        time, signal = time[keep], signal[keep]
     window_start = time[-1] - 0.02 * (time[-1] - time[0])
     if not time[0] <= edge < window_start:
         raise DataError(f"edge at {edge:.4g} s is outside the record before its last 2%")
@@ -286,7 +295,7 @@ def settle(table, edge, tolerance=0.02, vector="lp"):
     crossing = times[last] + fraction * (times[last + 1] - times[last])
     if crossing > window_start:
         raise DataError(f"'{vector}' settles inside the last 2% of the record, which sets the final value")
-    return {"settle_us": max(crossing - edge, 0.0) * 1e6}
+    return {name: max(crossing - edge, 0.0) * 1e6}
 
 
 # headroom
@@ -401,11 +410,17 @@ def _parser():
     command.add_argument("file")
     command.add_argument("--prefix", required=True, help="device name prefix, such as q.xa.xdut.")
 
+    command = commands.add_parser("start", help="largest node difference between two operating points")
+    command.add_argument("file")
+    command.add_argument("other")
+
     command = commands.add_parser("settle", help="settling time after an edge")
     command.add_argument("file")
     command.add_argument("--edge", type=_number, required=True, help="edge time in s")
     command.add_argument("--tol", type=_fraction, default=0.02, help="band as a fraction of the step")
     command.add_argument("--vector", default="lp")
+    command.add_argument("--end", type=_number, help="cut the record here, in s")
+    command.add_argument("--name", default="settle_us", help="name of the printed figure")
     return parser
 
 
@@ -414,6 +429,10 @@ def _run(arguments):
         figures, worst = headroom(arguments.file, arguments.prefix)
         print(f"worst device: {worst}", file=sys.stderr)
         return figures
+    if arguments.command == "start":
+        difference, node = largest_difference(read_op_raw(arguments.file), read_op_raw(arguments.other))
+        print(f"largest difference at {node}", file=sys.stderr)
+        return {"start_difference_mv": difference * 1e3}
     table = read_wrdata(arguments.file)
     expected = "time" if arguments.command in ("thd", "settle") else "frequency"
     if table.scale_name != expected:
@@ -426,7 +445,9 @@ def _run(arguments):
         return quality(table)
     if arguments.command == "thd":
         return thd(table, arguments.freq, arguments.periods, arguments.vector)
-    return settle(table, arguments.edge, arguments.tol, arguments.vector)
+    if not arguments.name.isidentifier():
+        raise DataError(f"'{arguments.name}' is not a figure name")
+    return settle(table, arguments.edge, arguments.tol, arguments.vector, arguments.end, arguments.name)
 
 
 def main(argv=None):

@@ -192,6 +192,28 @@ def test_settle_on_exponential(tmp_path, capsys, step):
     assert result["settle_us"] == pytest.approx(tau * math.log(50) * 1e6, rel=0.02)
 
 
+def test_settle_of_a_later_step_in_one_record(tmp_path, capsys):
+    # A wake to +1 with tau, then a step to -1 at 3 us with 2 tau: each window
+    # must give its own time, so a swapped or missing cut is caught.
+    tau = 0.1e-6
+    time = np.linspace(0, 6e-6, 6001)
+    wake = np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / tau), 0.0)
+    later = np.where(time > 3e-6, -2 * (1 - np.exp(-(time - 3e-6) / (2 * tau))), 0.0)
+    write_wrdata(tmp_path / "wake.txt", "time", time, {"lp": wake + later})
+    first = figures("settle", tmp_path / "wake.txt", "--edge", 1e-6, "--end", 3e-6, capsys=capsys)
+    assert first == {"settle_us": pytest.approx(tau * math.log(50) * 1e6, rel=0.02)}
+    second = figures("settle", tmp_path / "wake.txt", "--edge", 3e-6, "--name", "step_settle_us", capsys=capsys)
+    # the band is 2 % of the whole 2 V step, reached after 2 tau ln 50
+    assert second == {"step_settle_us": pytest.approx(2 * tau * math.log(50) * 1e6, rel=0.02)}
+
+
+def test_settle_end_outside_the_record_fails(tmp_path, capsys):
+    time = np.linspace(0, 2e-6, 201)
+    write_wrdata(tmp_path / "wake.txt", "time", time, {"lp": np.tanh(time / 1e-7)})
+    assert "outside the record" in fails("settle", tmp_path / "wake.txt", "--edge", 1e-7, "--end", 5e-6,
+                                         capsys=capsys)
+
+
 # failures
 
 def test_missing_file_fails_from_the_shell(tmp_path):

@@ -23,13 +23,13 @@ minutes = 15
 [[bench]]
 name = "wake_q4_g4"
 deck = "bench/cases/wake_q4_g4.sp"
-post = "python3 -m leef.measure settle $SIGNOFF_DIR/wake_pos.txt --edge 0.2u --vector lp_pos && python3 -m leef.measure settle $SIGNOFF_DIR/wake_neg.txt --edge 0.2u --vector lp_neg"
+post = "python3 -m leef.measure settle $SIGNOFF_DIR/wake_pos.txt --edge 0.2u --end 4u --vector lp_pos && python3 -m leef.measure settle $SIGNOFF_DIR/wake_neg.txt --edge 0.2u --end 4u --vector lp_neg"
 minutes = 40
 
 [[bench]]
 name = "wake_f0_q4"
 deck = "bench/cases/wake_f0_q4.sp"
-post = "python3 -m leef.measure settle $SIGNOFF_DIR/wake_pos.txt --edge 0.2u --vector lp_pos && python3 -m leef.measure settle $SIGNOFF_DIR/wake_neg.txt --edge 0.2u --vector lp_neg"
+post = "python3 -m leef.measure settle $SIGNOFF_DIR/wake_pos.txt --edge 0.2u --end 12u --vector lp_pos && python3 -m leef.measure settle $SIGNOFF_DIR/wake_neg.txt --edge 0.2u --end 12u --vector lp_neg"
 minutes = 60
 
 [[bench]]
@@ -37,3 +37,13 @@ name = "overload"
 deck = "bench/cases/overload.sp"
 post = "python3 -m leef.measure settle $SIGNOFF_DIR/overload.txt --edge 3u --vector lp_pos"
 minutes = 40
+
+[[bench]]
+name = "start_a"
+deck = "bench/cases/start_a.sp"
+minutes = 15
+
+[[bench]]
+name = "start_b"
+deck = "bench/cases/start_b.sp"
+minutes = 15

@@ -11,7 +11,7 @@ vsupl vdl 0 {vdd}
 ven en 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 3u 0 3.001u {vddd})
 
 * Io1 at the bench temperature is 1.6 uA x T/300.15 K
-xa vdd vddd 0 ina lpa bpa hpa vga en leef_tb fsel=5 qsel=0 gsel=0
+xa vdd vddd 0 ina lpa bpa hpa vga en leef_tb fsel={fsel} qsel={qsel} gsel={gsel}
 bsa 0 sa i = v(polarity) * 4 * 1.6u * (temper + 273.15) / 300.15
 vpolarity polarity 0 1
 xsa ina vga sa 0 leef_tb_source
@@ -19,17 +19,17 @@ xla lpa vga vdl 0 leef_tb_load
 xba bpa vga vdl 0 leef_tb_load
 xha hpa vga vdl 0 leef_tb_load
 
-* The whole filter finds no operating point with the default gmin and no shunt; 1e-10 S across
-* junctions and 1 pS from every node to ground are far below every conductance that matters here.
-.option gmin=1e-10 rshunt=1e12
-.include $ROOT/bench/leef_nodeset.spice
+.include $ROOT/bench/start.spice
+.param fsel=5 qsel=0 gsel=0
+.option method=gear
 
 .control
 set num_threads=1
-op
-let iin_dc_ua = i(v.xsa.vm) * 1e6
-echo "iin_dc_ua = $&iin_dc_ua"
 tran 2n 6u
+let iin_dc_ua = i(v.xsa.vm)[0] * 1e6
+let vgnd_v = v(vga)[0]
+echo "iin_dc_ua = $&iin_dc_ua"
+echo "vgnd_v = $&vgnd_v"
 let lp_pos = i(v.xla.vm)
 set wr_singlescale
 set wr_vecnames

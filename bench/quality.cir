@@ -1,0 +1,45 @@
+* quality testbench body, shared with the cases at other codes
+.include $ROOT/cells/leef_cccii1.spice
+.include $ROOT/cells/leef_cccii2.spice
+.include $ROOT/cells/leef_cccii3.spice
+.include $ROOT/cells/leef_core.spice
+.include $ROOT/bench/fixture.spice
+
+vsup vdd 0 {vdd}
+vsupd vddd 0 {vddd}
+vsupl vdl 0 {vdd}
+ven en 0 {vddd}
+
+xa vdd vddd 0 ina lpa bpa hpa vga en leef_tb fsel={fsel} qsel={qsel} gsel={gsel}
+isa 0 sa dc 0 ac 1
+xsa ina vga sa 0 leef_tb_source
+xla lpa vga vdl 0 leef_tb_load
+xba bpa vga vdl 0 leef_tb_load
+xha hpa vga vdl 0 leef_tb_load
+
+.include $ROOT/bench/start.spice
+
+.control
+set num_threads=1
+set keepopinfo
+ac dec 40 100k 100meg
+let bp_q1 = i(v.xba.vm)
+set q1_plot = $curplot
+let high_level = op1.v(vddd)
+set high_level = $&high_level
+
+* Ib1/Ia1 = 4: both qsel pins high
+alter v.xa.xdrive.vq0 dc = $high_level
+alter v.xa.xdrive.vq1 dc = $high_level
+ac dec 40 100k 100meg
+let bp_q4 = i(v.xba.vm)
+let bp_q1 = {$q1_plot}.bp_q1
+set wr_singlescale
+set wr_vecnames
+wrdata quality.txt bp_q1 bp_q4
+
+let iin_dc_ua = op1.i(v.xsa.vm) * 1e6
+let vgnd_v = op1.v(vga)
+echo "iin_dc_ua = $&iin_dc_ua"
+echo "vgnd_v = $&vgnd_v"
+.endc

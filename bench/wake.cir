@@ -1,0 +1,44 @@
+* wake testbench body, shared with the cases at other codes
+.include $ROOT/cells/leef_cccii1.spice
+.include $ROOT/cells/leef_cccii2.spice
+.include $ROOT/cells/leef_cccii3.spice
+.include $ROOT/cells/leef_core.spice
+.include $ROOT/bench/fixture.spice
+
+vsup vdd 0 {vdd}
+vsupd vddd 0 {vddd}
+vsupl vdl 0 {vdd}
+ven en 0 pulse(0 {vddd} 0.2u 1n 1n 10u 20u)
+
+* Io1 at the bench temperature is 1.6 uA x T/300.15 K. The input holds its level through the wake
+* and reverses with a 1 ns edge at step_at, while the filter runs.
+xa vdd vddd 0 ina lpa bpa hpa vga en leef_tb fsel={fsel} qsel={qsel} gsel={gsel}
+bsa 0 sa i = v(polarity) * v(step) * 0.25 * 1.6u * (temper + 273.15) / 300.15
+vpolarity polarity 0 1
+vstep step 0 pwl(0 1 {step_at} 1 {step_at + 1e-9} -1)
+xsa ina vga sa 0 leef_tb_source
+xla lpa vga vdl 0 leef_tb_load
+xba bpa vga vdl 0 leef_tb_load
+xha hpa vga vdl 0 leef_tb_load
+
+.option method=gear
+.csparam wake_stop = {wake_stop}
+
+.control
+set num_threads=1
+tran 2n $&wake_stop
+let lp_pos = i(v.xla.vm)
+let iin_dc_ua = i(v.xsa.vm)[0] * 1e6
+let vgnd_v = v(vga)[length(time) - 1]
+echo "iin_dc_ua = $&iin_dc_ua"
+echo "vgnd_v = $&vgnd_v"
+set wr_singlescale
+set wr_vecnames
+wrdata wake_pos.txt lp_pos
+
+* the other input polarity
+alter vpolarity dc = -1
+tran 2n $&wake_stop
+let lp_neg = i(v.xla.vm)
+wrdata wake_neg.txt lp_neg
+.endc
