@@ -5,6 +5,7 @@ LEEF case: an input of 4 Io1 held while en goes 1, 0, 1 (off at 1 us, on again a
 .include $ROOT/cells/leef_core.spice
 .include $ROOT/bench/fixture.spice
 
+.param fsel=5 qsel=0 gsel=0
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
 vsupl vdl 0 {vdd}
@@ -20,7 +21,6 @@ xba bpa vga vdl 0 leef_tb_load
 xha hpa vga vdl 0 leef_tb_load
 
 .include $ROOT/bench/start.spice
-.param fsel=5 qsel=0 gsel=0
 .option method=gear
 
 .control
