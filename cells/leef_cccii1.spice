@@ -1,13 +1,15 @@
 * leef_cccii1: the v1 integrator conveyor, damping with k1 = 1/(qsel + 1), and C1
+* Every npn13G2 runs with selft=0. At a few uW the self-heating rise is under 0.2 K, and the
+* model's thermal node returns NaN at zero current, which stopped the operating point of the filter.
 .subckt leef_cccii1 v1 v2 ibp ihp vgnd io vcl q0 q0b q1 q1b rdyb vdd vss
 
 * Io lines
 xmnd io io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every sink
-xmnp pb io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnp pb io vss vss sg13_hv_nmos w=1.86u l=2u as=0.63p ad=0.63p ps=4.58u pd=4.58u  $ narrowed for the 1.5 V higher drain, so pb carries Io
 xmpd pb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every source
 
 * k1 Io lines: Io shared by qsel + 1 PMOS diode units
-xmkn pk io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmkn pk io vss vss sg13_hv_nmos w=1.86u l=2u as=0.63p ad=0.63p ps=4.58u pd=4.58u  $ narrowed as xmnp
 xmk0 pk pk vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmk1 pk1 pk vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsk1 pk q0b pk1 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -19,19 +21,35 @@ xmkd nk nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $
 
 * -ix1 into C2
 xqv2 v1 vgnd v2 av2 fv2 vcl io pb vdd vss leef_xquad
-xcv2a v2 io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 Io taken back
-xcv2b v2 io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcv2 v2 io vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ takes back the Io/2 rest of the fold
 
-* -k1 ix1 into C1 and to the BP and HP pins, each its own X stage at k1 Io
-xqd1 v1 vgnd v1 ad1 fd1 vcl nk pk vdd vss leef_xquad
-xcd1a v1 nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcd1b v1 nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xqd2 v1 vgnd ibp ad2 fd2 vcl nk pk vdd vss leef_xquad
-xcd2a ibp nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcd2b ibp nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xqd3 v1 vgnd ihp ad3 fd3 vcl nk pk vdd vss leef_xquad
-xcd3a ihp nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcd3b ihp nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* -k1 ix1 into C1
+xqd v1 vgnd v1 ad fd vcl nk pk vdd vss leef_xquad
+xcd v1 nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* -k1 ix1 to the BP pin: a push pair and fold on the Y shift of the damping stage
+xqba fb ad vgnd vss npn13G2 Nx=1 selft=0
+xqbb fb ad vgnd vss npn13G2 Nx=1 selft=0
+xmbxa vgnd nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbxb vgnd nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbfa fb pk vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbfb fb pk vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbfc fb pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbg ibp vcl fb vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcbb fb ibp cap_cmim w=25.8u l=25.8u
+xcb ibp nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* -k1 ix1 to the HP pin, the same again
+xqha fh ad vgnd vss npn13G2 Nx=1 selft=0
+xqhb fh ad vgnd vss npn13G2 Nx=1 selft=0
+xmhxa vgnd nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhxb vgnd nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhfa fh pk vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhfb fh pk vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhfc fh pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhg ihp vcl fh vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcbh fh ihp cap_cmim w=25.8u l=25.8u
+xch ihp nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * C1 and its short
 xc1 v1 vgnd cap_cmim w=36.5u l=36.5u  $ 2 pF

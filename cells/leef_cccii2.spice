@@ -5,23 +5,34 @@
 
 * Io lines
 xmnd io io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every sink
-xmnp pb io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnp pb io vss vss sg13_hv_nmos w=1.86u l=2u as=0.63p ad=0.63p ps=4.58u pd=4.58u  $ narrowed for the 1.5 V higher drain, so pb carries Io
 xmpd pb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every source
 
 * +ix2 into C1 and to the HP pin through an npn line
 xqm v2 vgnd d am fm vcl io pb vdd vss leef_xquad
-xqd d d vss vss npn13G2 Nx=1 selft=0  $ carries 2 Io - ix2
-xqo1 v1 d vss vss npn13G2 Nx=1 selft=0  $ unity replicas; Vce is the pin level, about vgnd
-xqo2 ihp d vss vss npn13G2 Nx=1 selft=0
-xc1a v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 Io given back
-xc1b v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfm fm pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fold to 3 Io, so the npn line rests at Io for speed
+xqd d d ed vss npn13G2 Nx=1 selft=0  $ carries Io - ix2
+xred ed vss vss rppd w=0.5u l=60u  $ about 31 kOhm, gm RE near 2
+xqo1 v1 d e1 vss npn13G2 Nx=1 selft=0  $ unity replicas; Vce is the pin level, about vgnd
+xre1 e1 vss vss rppd w=0.5u l=60u
+xce1 e1 vss cap_cmim w=4.47u l=4.47u  $ 30 fF lead on the line pole, so HP keeps pace with LP
+xqo2 ihp d e2 vss npn13G2 Nx=1 selft=0
+xre2 e2 vss vss rppd w=0.5u l=60u
+xce2 e2 vss cap_cmim w=4.47u l=4.47u
+xc1a v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io given back
 xc2a ihp pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc2b ihp pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* -ix2 to the LP pin, its own X stage
-xql v2 vgnd ilp al fl vcl io pb vdd vss leef_xquad
-xcla ilp io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 Io taken back
-xclb ilp io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* -ix2 to the LP pin: a push pair and fold on the Y shift of the stage above
+xqla fl am vgnd vss npn13G2 Nx=1 selft=0
+xqlb fl am vgnd vss npn13G2 Nx=1 selft=0
+xmlxa vgnd io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlxb vgnd io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlfa fl pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlfb fl pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlfc fl pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlg ilp vcl fl vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcbl fl ilp cap_cmim w=25.8u l=25.8u
+xcl ilp io vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ takes back the Io/2 rest
 
 * C2 and its short
 xc2 v2 c2b cap_cmim w=36.5u l=36.5u  $ 2 pF

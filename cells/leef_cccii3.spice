@@ -3,58 +3,88 @@
 * model's thermal node returns NaN at zero current, which stopped the operating point of the filter.
 .subckt leef_cccii3 iin v1 ihp vgnd io vcl g0 g0b g1 g1b rdyb vdd vss
 
-* lines at 4 Io a unit: the input pole and the npn line must stay fast against the 50 fF of a source
-xmnd io io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn4a pb io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn4b pb io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn4c pb io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn4d pb io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpd pb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 Io diode, the unit of every source here
-xmpn nb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnb nb nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 Io diode, the unit of every sink here
+* Io lines
+xmnd io io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every sink
+xmnp pb io vss vss sg13_hv_nmos w=1.86u l=2u as=0.63p ad=0.63p ps=4.58u pd=4.58u  $ narrowed for the 1.5 V higher drain, so pb carries Io
+xmpd pb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every source
 
-* X stage, Y3 on vgnd, X3 is the input; d carries 8 Io + iin
-xq vgnd iin d a f vcl nb pb vdd vss leef_xquad
-xmgx d vcl f vdd sg13_hv_pmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ widens the common gate to 8u for 8 Io, so f sits as high as in the other stages
-xqd d d e0 vss npn13G2 Nx=1 selft=0
-xsd e0 vdd vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ same emitter switch as every copy unit
+* Y shift at Io, Y3 on vgnd
+xma a pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xqy a a vgnd vss npn13G2 Nx=1 selft=0
+xmy vgnd io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* copies into C1: 1 + g0 + 2 g1 npn units, each with 8 Io given back
-xqa0 v1 d a0 vss npn13G2 Nx=1 selft=0
-xsa0 a0 vdd vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqa1 v1 d a1 vss npn13G2 Nx=1 selft=0
-xsa1 a1 g0 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqa2 v1 d a2 vss npn13G2 Nx=1 selft=0
-xqa3 v1 d a2 vss npn13G2 Nx=1 selft=0
-xsa2 a2 g1 vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xca0a v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xca0b v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* push quad at 4 Io, so Rx3 = VT/(4 Io), about 4 kOhm; X3 is the input
+xqxa f a iin vss npn13G2 Nx=1 selft=0  $ four separate devices at Io, the density of the Y shift
+xqxb f a iin vss npn13G2 Nx=1 selft=0
+xqxc f a iin vss npn13G2 Nx=1 selft=0
+xqxd f a iin vss npn13G2 Nx=1 selft=0
+xmxa iin io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxb iin io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxc iin io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxd iin io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* fold, 5.5 Io in, so the npn line d rests at 1.5 Io + iin
+xmfa f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfb f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfc f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfd f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfe f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmff f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmg d vcl f vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcb f d cap_cmim w=25.8u l=25.8u  $ 1 pF bypass of the common gate
+xqd d d ed vss npn13G2 Nx=1 selft=0
+xred ed vss vss rppd w=0.5u l=40u  $ about 21 kOhm, gm RE near 2, so the copies rest on rppd more than on npn areas
+
+* gain units switched at the base, so that an idle unit hangs only a switch on d
+xpa1 d g0 ba1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xza1 ba1 g0b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpa2 d g1 ba2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xza2 ba2 g1b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* copies into C1: 1 + g0 + 2 g1 npn units
+xqa0 v1 d ea0 vss npn13G2 Nx=1 selft=0
+xra0 ea0 vss vss rppd w=0.5u l=40u
+xea0 ea0 vss cap_cmim w=8.15u l=8.15u  $ 100 fF across RE: a lead at about 75 MHz that cancels the pole of d and of the input node
+xqa1 v1 ba1 ea1 vss npn13G2 Nx=1 selft=0
+xra1 ea1 vss vss rppd w=0.5u l=40u
+xea1 ea1 vss cap_cmim w=8.15u l=8.15u
+xqa2 v1 ba2 ea2 vss npn13G2 Nx=1 selft=0
+xra2 ea2 vss vss rppd w=0.5u l=40u
+xea2 ea2 vss cap_cmim w=8.15u l=8.15u
+xqa3 v1 ba2 ea3 vss npn13G2 Nx=1 selft=0
+xra3 ea3 vss vss rppd w=0.5u l=40u
+xea3 ea3 vss cap_cmim w=8.15u l=8.15u
+xca0a v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1.5 Io given back a unit
+xca0b v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xca1a ca1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xca1b ca1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xca1b ca1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsca1 v1 g0b ca1 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xca2a ca2 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xca2b ca2 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xca2c ca2 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xca2d ca2 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsca2 v1 g1b ca2 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * copies to the HP pin, same units
-xqb0 ihp d b0 vss npn13G2 Nx=1 selft=0
-xsb0 b0 vdd vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqb1 ihp d b1 vss npn13G2 Nx=1 selft=0
-xsb1 b1 g0 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqb2 ihp d b2 vss npn13G2 Nx=1 selft=0
-xqb3 ihp d b2 vss npn13G2 Nx=1 selft=0
-xsb2 b2 g1 vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xqb0 ihp d eb0 vss npn13G2 Nx=1 selft=0
+xrb0 eb0 vss vss rppd w=0.5u l=40u
+xeb0 eb0 vss cap_cmim w=8.15u l=8.15u
+xqb1 ihp ba1 eb1 vss npn13G2 Nx=1 selft=0
+xrb1 eb1 vss vss rppd w=0.5u l=40u
+xeb1 eb1 vss cap_cmim w=8.15u l=8.15u
+xqb2 ihp ba2 eb2 vss npn13G2 Nx=1 selft=0
+xrb2 eb2 vss vss rppd w=0.5u l=40u
+xeb2 eb2 vss cap_cmim w=8.15u l=8.15u
+xqb3 ihp ba2 eb3 vss npn13G2 Nx=1 selft=0
+xrb3 eb3 vss vss rppd w=0.5u l=40u
+xeb3 eb3 vss cap_cmim w=8.15u l=8.15u
 xcb0a ihp pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcb0b ihp pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcb0b ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb1a cb1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcb1b cb1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcb1b cb1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xscb1 ihp g0b cb1 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcb2a cb2 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcb2b cb2 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcb2c cb2 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcb2d cb2 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xscb2 ihp g1b cb2 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input tie until bias-ready

@@ -7,6 +7,7 @@
 xma a pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io unit; long L keeps Y at high impedance
 xq1 a a y vss npn13G2 Nx=1 selft=0  $ at Io, the same VBE density as each push device
 xmy y nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ takes Io back out of Y
+xcy a y cap_cmim w=25.8u l=25.8u  $ 1 pF across the shift diode: a follows y at f0 and above, not 16 kOhm into the push bases
 
 * push pair, 2 Io at rest, so Rx = VT/(2 Io)
 xq3a f a x vss npn13G2 Nx=1 selft=0  $ two separate devices at Io each
@@ -14,11 +15,10 @@ xq3b f a x vss npn13G2 Nx=1 selft=0
 xmxa x nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ X sink: Rx rests on this MOS ratio, not on the npn areas
 xmxb x nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* fold, 4 Io in, 2 Io - ix out at o
+* fold, 2.5 Io in, Io/2 - ix out at o
 xmfa f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmfb f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfc f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfd f pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfc f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half unit: the output rest only has to cover the largest ix
 xmg o vcl f vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ common gate; it also clamps the push collectors, f = vcl + VSG
 xcb f o cap_cmim w=25.8u l=25.8u  $ 1 pF: carries the signal past the slow source node of the common gate above a few MHz
 .ends
