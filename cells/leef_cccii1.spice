@@ -1,7 +1,7 @@
 * leef_cccii1: the v1 integrator conveyor, damping with k1 = 1/(qsel + 1), and C1
 * Every npn13G2 runs with selft=0. At a few uW the self-heating rise is under 0.2 K, and the
 * model's thermal node returns NaN at zero current, which stopped the operating point of the filter.
-.subckt leef_cccii1 v1 v2 ibp ihp vgnd io vcl q0 q0b q1 q1b rdyb vdd vss
+.subckt leef_cccii1 v1 v2 ibp ihp vgnd io vcl q0 q0b q1 q1b en enb rdyb vdd vss
 
 * Io lines
 xmnd io io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every sink
@@ -18,6 +18,12 @@ xmk3 pk2 pk vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsk2 pk q1b pk2 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmko nk pk vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmkd nk nk vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ k1 Io diode
+
+* lines held off in power-down, so that no gate line floats at zero current
+xoffio io enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoffnk nk enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoffpb pb en vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoffpk pk en vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * -ix1 into C2
 xqv2 v1 vgnd v2 av2 fv2 vcl io pb vdd vss leef_xquad

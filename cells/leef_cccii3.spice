@@ -1,12 +1,16 @@
 * leef_cccii3: the input conveyor, -k3 iin into C1 and to the HP pin, k3 = gsel + 1
 * Every npn13G2 runs with selft=0. At a few uW the self-heating rise is under 0.2 K, and the
 * model's thermal node returns NaN at zero current, which stopped the operating point of the filter.
-.subckt leef_cccii3 iin v1 ihp vgnd io vcl g0 g0b g1 g1b rdyb vdd vss
+.subckt leef_cccii3 iin v1 ihp vgnd io vcl g0 g0b g1 g1b en enb rdyb vdd vss
 
 * Io lines
 xmnd io io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every sink
 xmnp pb io vss vss sg13_hv_nmos w=1.86u l=2u as=0.63p ad=0.63p ps=4.58u pd=4.58u  $ narrowed for the 1.5 V higher drain, so pb carries Io
 xmpd pb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every source
+
+* lines held off in power-down, so that no gate line floats at zero current
+xoffio io enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoffpb pb en vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Y shift at Io, Y3 on vgnd
 xma a pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -44,16 +48,16 @@ xza2 ba2 g1b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1
 * copies into C1: 1 + g0 + 2 g1 npn units
 xqa0 v1 d ea0 vss npn13G2 Nx=1 selft=0
 xra0 ea0 vss vss rppd w=0.5u l=40u
-xea0 ea0 vss cap_cmim w=8.15u l=8.15u  $ 100 fF across RE: a lead at about 75 MHz that cancels the pole of d and of the input node
+xea0 ea0 vss cap_cmim w=8.4u l=8.4u  $ 106 fF across RE: a lead at about 75 MHz that cancels the pole of d and of the input node
 xqa1 v1 ba1 ea1 vss npn13G2 Nx=1 selft=0
 xra1 ea1 vss vss rppd w=0.5u l=40u
-xea1 ea1 vss cap_cmim w=8.15u l=8.15u
+xea1 ea1 vss cap_cmim w=8.4u l=8.4u
 xqa2 v1 ba2 ea2 vss npn13G2 Nx=1 selft=0
 xra2 ea2 vss vss rppd w=0.5u l=40u
-xea2 ea2 vss cap_cmim w=8.15u l=8.15u
+xea2 ea2 vss cap_cmim w=8.4u l=8.4u
 xqa3 v1 ba2 ea3 vss npn13G2 Nx=1 selft=0
 xra3 ea3 vss vss rppd w=0.5u l=40u
-xea3 ea3 vss cap_cmim w=8.15u l=8.15u
+xea3 ea3 vss cap_cmim w=8.4u l=8.4u
 xca0a v1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1.5 Io given back a unit
 xca0b v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xca1a ca1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -67,16 +71,16 @@ xsca2 v1 g1b ca2 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * copies to the HP pin, same units
 xqb0 ihp d eb0 vss npn13G2 Nx=1 selft=0
 xrb0 eb0 vss vss rppd w=0.5u l=40u
-xeb0 eb0 vss cap_cmim w=8.15u l=8.15u
+xeb0 eb0 vss cap_cmim w=8.4u l=8.4u
 xqb1 ihp ba1 eb1 vss npn13G2 Nx=1 selft=0
 xrb1 eb1 vss vss rppd w=0.5u l=40u
-xeb1 eb1 vss cap_cmim w=8.15u l=8.15u
+xeb1 eb1 vss cap_cmim w=8.4u l=8.4u
 xqb2 ihp ba2 eb2 vss npn13G2 Nx=1 selft=0
 xrb2 eb2 vss vss rppd w=0.5u l=40u
-xeb2 eb2 vss cap_cmim w=8.15u l=8.15u
+xeb2 eb2 vss cap_cmim w=8.4u l=8.4u
 xqb3 ihp ba2 eb3 vss npn13G2 Nx=1 selft=0
 xrb3 eb3 vss vss rppd w=0.5u l=40u
-xeb3 eb3 vss cap_cmim w=8.15u l=8.15u
+xeb3 eb3 vss cap_cmim w=8.4u l=8.4u
 xcb0a ihp pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcb0b ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb1a cb1 pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

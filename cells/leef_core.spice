@@ -23,9 +23,9 @@ xbias vdd vss vgnd enh enb pgate pcasc f0 f1 f2 f3 f0b f1b f2b f3b io1 io2 io3 i
 xvgnd vdd vss vref ivg enh enb vgnd vfb leef_vgnd
 
 * conveyors
-xc1 v1 v2 ibp ihp vgnd io1 vcl q0 q0b q1 q1b rdyb vdd vss leef_cccii1
-xc2 v2 v1 ihp ilp vgnd io2 vcl f0 f1 f2 f3 rdyb vdd vss leef_cccii2
-xc3 iin v1 ihp vgnd io3 vcl g0 g0b g1 g1b rdyb vdd vss leef_cccii3
+xc1 v1 v2 ibp ihp vgnd io1 vcl q0 q0b q1 q1b enh enb rdyb vdd vss leef_cccii1
+xc2 v2 v1 ihp ilp vgnd io2 vcl f0 f1 f2 f3 enh enb rdyb vdd vss leef_cccii2
+xc3 iin v1 ihp vgnd io3 vcl g0 g0b g1 g1b enh enb rdyb vdd vss leef_cccii3
 
 * estimated wire loads
 cwv1 v1 vss 20f
