@@ -8,9 +8,10 @@ xmnd io io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $
 xmnp pb io vss vss sg13_hv_nmos w=1.86u l=2u as=0.63p ad=0.63p ps=4.58u pd=4.58u  $ narrowed for the 1.5 V higher drain, so pb carries Io
 xmpd pb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every source
 
-* lines held off in power-down, so that no gate line floats at zero current
-xoffio io enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xoffpb pb en vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* lines held off in power-down, so that no gate line floats at zero current; long and
+* weak, so that a switch half on during DC iteration cannot starve a running line
+xoffio io enb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoffpb pb en vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Y shift at Io, Y3 on vgnd
 xma a pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
