@@ -49,7 +49,7 @@ xza2 ba2 g1b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1
 * copies into C1: 1 + g0 + 2 g1 npn units
 xqa0 v1 d ea0 vss npn13G2 Nx=1 selft=0
 xra0 ea0 vss vss rppd w=0.5u l=40u
-xea0 ea0 vss cap_cmim w=8.4u l=8.4u  $ 106 fF across RE: a lead at about 75 MHz that cancels the pole of d and of the input node
+xea0 ea0 vss cap_cmim w=8.4u l=8.4u  $ 106 fF across RE: a lead near 70 MHz that cancels the pole of d and of the input node
 xqa1 v1 ba1 ea1 vss npn13G2 Nx=1 selft=0
 xra1 ea1 vss vss rppd w=0.5u l=40u
 xea1 ea1 vss cap_cmim w=8.4u l=8.4u
