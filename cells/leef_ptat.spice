@@ -1,6 +1,6 @@
 * leef_ptat: self-biased delta-VBE current reference, Iptat = VT ln8 / R
-* pgate, pcasc: gate lines of the unit sg13_hv_pmos w=3u l=5u (Iptat) and its
-* cascode sg13_hv_pmos w=3u l=2u
+* pgate, pcasc: gate lines of the unit D, sg13_hv_pmos w=0.3u l=3u at Iptat/6, and
+* of its cascode, w=0.3u l=1.2u for each D
 .subckt leef_ptat vdd vss en enb pgate pcasc
 
 * core, npn 1:8
@@ -22,12 +22,24 @@ xmna vcg vcg base vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnb pgate vcg colb vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pmos mirror, wide-swing cascode
-* 3u/5u: 15 um2 for matching, Vov about 0.45 V at 1.6 uA
-xua sa pgate vdd vdd sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xub sb pgate vdd vdd sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* 3u/2u: low Vov for headroom
-xca vcg pcasc sa vdd sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcb pgate pcasc sb vdd sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* Six D a side, the same unit that leef_bias copies, so every copy of Iptat/6 is
+* a plain count of D on pgate and no turnaround branch is needed. A scaled single
+* device misses the 6:1 ratio by several percent.
+xua1 sa pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xua2 sa pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xua3 sa pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xua4 sa pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xua5 sa pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xua6 sa pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xub1 sb pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xub2 sb pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xub3 sb pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xub4 sb pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xub5 sb pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xub6 sb pgate vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* cascodes 0.3u/1.2u per D
+xca vcg pcasc sa vdd sg13_hv_pmos w=1.8u l=1.2u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xcb pgate pcasc sb vdd sg13_hv_pmos w=1.8u l=1.2u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
 * cascode bias
 * weak diode so the unit keeps about 0.6 V across it
@@ -40,14 +52,12 @@ xqc ec ec vss vss npn13G2 Nx=1 selft=0
 * is off and falls below vcg once it runs, so the chain is off in operation.
 * ncp sinks a copy of the core current from start into the base line.
 xncp start vcg base vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpw wp vcg pcasc vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpe start enb wp vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The enable device sits on top, so wp follows pcasc while running.
+xpe wp enb pcasc vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpw start vcg wp vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * msv lifts vcg from vdd, so mna, mnb and mnc open together and the npn get their
 * collector paths. msc pulls pcasc down: left near vdd, it starves the cascodes at
 * -40 C. start rests at the base level in operation, so both are off.
-* 6u x 6u cmim, about 50 fF: start rises in a few ns rather than sub-ns, which
-* the HBT model needs to step through the enable edge at -40 C
-xcst start vss cap_cmim w=6u l=6u
 xmsv vdd start vcg vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsc pcasc start base vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -56,5 +66,12 @@ xpg pgate en vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.
 xpc pcasc en vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnv vcg enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xns start enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Every node that the off core would leave between off devices gets its own pull.
+xnw wp enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnb base enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnc colb enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xne ec enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpsa sa en vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpsb sb en vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends leef_ptat
