@@ -8,9 +8,10 @@ xmnd io io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $
 xmnp pb io vss vss sg13_hv_nmos w=1.86u l=2u as=0.63p ad=0.63p ps=4.58u pd=4.58u  $ narrowed for the 1.5 V higher drain, so pb carries Io
 xmpd pb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every source
 
-* lines held off in power-down, so that no gate line floats at zero current
-xoffio io enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xoffpb pb en vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* lines held off in power-down, so that no gate line floats at zero current; long and
+* weak, so that a switch half on during DC iteration cannot starve a running line
+xoffio io enb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoffpb pb en vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Y shift at Io, Y3 on vgnd
 xma a pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -48,7 +49,7 @@ xza2 ba2 g1b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1
 * copies into C1: 1 + g0 + 2 g1 npn units
 xqa0 v1 d ea0 vss npn13G2 Nx=1 selft=0
 xra0 ea0 vss vss rppd w=0.5u l=40u
-xea0 ea0 vss cap_cmim w=8.4u l=8.4u  $ 106 fF across RE: a lead at about 75 MHz that cancels the pole of d and of the input node
+xea0 ea0 vss cap_cmim w=8.4u l=8.4u  $ 106 fF across RE: a lead near 70 MHz that cancels the pole of d and of the input node
 xqa1 v1 ba1 ea1 vss npn13G2 Nx=1 selft=0
 xra1 ea1 vss vss rppd w=0.5u l=40u
 xea1 ea1 vss cap_cmim w=8.4u l=8.4u
