@@ -28,15 +28,15 @@ xdut vdd vddd vss iin ilp ibp ihp vgnd enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_
 .ends
 
 * Following stage: the input of a second LEEF, whose X3 runs at 4 Io, built as four
-* leef_xquad stages at 1.6 uA in parallel with Y on vgnd, so Rx is about 2 kOhm.
+* leef_xstage stages at 1.6 uA in parallel with Y on vgnd, so Rx is about 2 kOhm.
 * It has its own supply vdl, so that its bias does not count in the filter's current.
 * The current into the load is read as i(v.XNAME.vm).
 .subckt leef_tb_load pin vgnd vdl vss
 vm pin x 0
-xqa vgnd x o aa fa vcl nb pb vdl vss leef_xquad
-xqb vgnd x o ab fb vcl nb pb vdl vss leef_xquad
-xqc vgnd x o ac fc vcl nb pb vdl vss leef_xquad
-xqd vgnd x o ad fd vcl nb pb vdl vss leef_xquad
+xqa vgnd x o aa fa vcl nb pb vdl vss leef_xstage
+xqb vgnd x o ab fb vcl nb pb vdl vss leef_xstage
+xqc vgnd x o ac fc vcl nb pb vdl vss leef_xstage
+xqd vgnd x o ad fd vcl nb pb vdl vss leef_xstage
 xqo o o vss vss npn13G2 Nx=1 selft=0
 ib vdl nb 1.6u
 xmnd nb nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

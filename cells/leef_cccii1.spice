@@ -27,11 +27,11 @@ xoffpb pb en vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xoffpk pk en vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * -ix1 into C2
-xqv2 v1 vgnd v2 av2 fv2 vcl io pb vdd vss leef_xquad
+xqv2 v1 vgnd v2 av2 fv2 vcl io pb vdd vss leef_xstage
 xcv2 v2 io vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ takes back the Io/2 rest of the fold
 
 * -k1 ix1 into C1
-xqd v1 vgnd v1 ad fd vcl nk pk vdd vss leef_xquad
+xqd v1 vgnd v1 ad fd vcl nk pk vdd vss leef_xstage
 xcd v1 nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * -k1 ix1 to the BP pin: a push pair and fold on the Y shift of the damping stage

@@ -14,7 +14,7 @@ xoffio io enb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.
 xoffpb pb en vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * +ix2 into C1 and to the HP pin through an npn line
-xqm v2 vgnd d am fm vcl io pb vdd vss leef_xquad
+xqm v2 vgnd d am fm vcl io pb vdd vss leef_xstage
 xmfm fm pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fold to 3 Io, so the npn line rests at Io for speed
 xqd d d ed vss npn13G2 Nx=1 selft=0  $ carries Io - ix2
 xred ed vss vss rppd w=0.5u l=60u  $ about 31 kOhm, gm RE near 2

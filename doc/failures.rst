@@ -64,10 +64,10 @@ Operating point of the whole filter
    open in the pending list.
 
 Load of the following stage
-   With each output loaded by a leef_xquad X input at 1.6 uA (Rx about 8 kOhm), the pin capacitance
+   With each output loaded by a leef_xstage X input at 1.6 uA (Rx about 8 kOhm), the pin capacitance
    (55 fF on the HP pin, 25 fF on LP and BP) made a pole near 300 MHz, and the shape error rose from
    4.8 % with ideal loads to 16 %. The following stage of a LEEF is another LEEF, whose X3 runs at
-   4 Io, so the bench load is now four leef_xquad stages in parallel (Rx about 2 kOhm); the shape
+   4 Io, so the bench load is now four leef_xstage stages in parallel (Rx about 2 kOhm); the shape
    error is then 8.2 %, still above the 5 % of the typical row.
 
 Attempts on the shape error at typical

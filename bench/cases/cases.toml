@@ -5,7 +5,7 @@ include = "signoff/leef.limits.toml"
 options = "reltol=1e-4"
 
 [library]
-cells = ["leef_ptat", "leef_bias", "leef_vgnd", "leef_xquad", "leef_ls"]
+cells = ["leef_ptat", "leef_bias", "leef_vgnd", "leef_xstage", "leef_ls"]
 schematic = "cells/{cell}.spice"
 
 [[bench]]

@@ -1,7 +1,7 @@
-* leef_xquad: all-npn translinear X stage with a folded, bypassed output
+* leef_xstage: class-A all-npn translinear X stage (two VBE loop, rest current from MOS sinks) with a folded, bypassed output
 * Every npn13G2 runs with selft=0. At a few uW the self-heating rise is under 0.2 K, and the
 * model's thermal node returns NaN at zero current, which stopped the operating point of the filter.
-.subckt leef_xquad y x o a f vcl nb pb vdd vss
+.subckt leef_xstage y x o a f vcl nb pb vdd vss
 
 * Y level shift, one Io unit from each line
 xma a pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io unit; long L keeps Y at high impedance

@@ -24,7 +24,7 @@ This repository holds the first cut of the whole filter on transistors, in hand-
    outputs: ilp (-ix2), ibp (-k1 ix1), ihp (the whole current into C1), each into a load at vgnd
 ```
 
-Each conveyor is built from `leef_xquad`: an all-npn translinear X stage whose push collectors are
+Each conveyor is built from `leef_xstage`: an all-npn translinear X stage whose push collectors are
 folded into a PMOS common gate, so that each output that needs -ix has an X stage of its own and no
 signal passes a PMOS gate line. The cells are in `cells/`, one subcircuit a file.
 
