@@ -121,3 +121,96 @@ part.
      - serious
      - bias-ready rises only when a copy of Iptat, a copy of the selected Io and vgnd are all up.
      - row wake_settle; ``make cases`` runs the wake at fsel = 0 and qsel = 3
+
+Review of the first circuit
+---------------------------
+
+The first cut of the whole filter was run through the whole sign-off on a clean clone and its decks,
+logs and responses were read (F1 to F4); the repair plan was then read against the kit's model cards
+(P1 to P4). The decisions below are the repairs made to the circuit and the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1, P4
+     - No trustworthy operating point: q_error gave no value even at typical, the vgnd bench landed
+       on the zero-bias state (vgnd 3.27 V), 7 of 10 mismatch samples timed out, and a 0 V source in
+       each block supply broke the power deck. Guesses copied from a typical run held the solution up
+       by luck. Source stepping raises vddd with vdd, so the latches and then the bias jump to running
+       near 2 V, where the stacks have no headroom.
+     - serious
+     - Every node that only gmin or the 1 pS shunt defined was found by solving without them and
+       given a real DC path (rail pulls on the power-down nodes of the bias blocks, long weak holds
+       on the conveyor gate lines). The gmin and shunt options and the copied guesses are gone.
+       ``bench/start.spice`` writes starts by rule: latch nodes at the levels their pins set, the PTAT
+       base at one VBE, vref and vgnd at one VBE plus seven PTAT drops of VT ln 8, the capacitor nodes at vgnd. No deck runs an
+       ``op`` before its ``ac`` or ``tran``.
+     - no note "an operating point converged only by ngspice's transient fallback" in the whole run;
+       every running deck prints vgnd_v; ``make start`` solves the running state from a second rule
+       set (``bench/cases/start_b.spice``), results in doc/cases.rst
+   * - F1
+     - f0 drift never measured: -3.6 % at 85 C when run alone, no operating point at -40 C. The plan
+       budgeted 2.2 % in all.
+     - serious
+     - The drift is broken down by block at -40, 27 and 85 C in doc/drift.rst, and the causes found
+       there are repaired in the conveyors.
+     - row f0_drift (bench drift), at every corner
+   * - F2
+     - Power 67 % over the row: 0.585 mW, 177 uA at typical, CCCII3 alone about 70 uA.
+     - serious
+     - Folds at 2.5 Io, shared Y shifts, CCCII3 with a 4 Io push quad and a 1.5 Io npn line, and
+       lower bias and buffer currents. The supply current of every block is tabled in the README.
+     - row power; ``make power_blocks``
+   * - P3
+     - A class-AB crossed quad sets its rest current, and so Rx, by the product of four npn areas. The
+       kit draws every npn13G2 with a 10 % area sigma, so sigma of Rx is about 10 % and of Q about
+       7 %, and ten samples would all pass q_error_1_mismatch about one run in five. Eight instances
+       a position cost eight times the node capacitance, degeneration 2.85 times the current.
+     - serious
+     - The X stage deviates from the specification's crossed quad: it is a class-A loop of two VBE
+       (a Y shift diode and a push pair) whose rest current is set by MOS sinks, so Rx = VT/(2 Io)
+       rests on MOS unit ratios. It is named ``leef_xstage``; k1 and k3 are ratios of MOS bias units
+       chosen by the pins.
+     - rows q_error_1_mismatch and q_error_4_mismatch
+   * - F3, P1, P2
+     - Shape missed at typical: 8.2 % against 5 %, BP and HP 5.5 and 4.5 degrees late at 30 MHz. The
+       CCCII3 input pole and the HP pin into the next X3 cost about 0.1 rad each, and a copy line
+       takes C VT/I, so speed and not swing sets the current.
+     - serious
+     - Power is met first. CCCII3 has a 4 Io push quad (Rx3 about 4 kOhm), one 1.5 Io npn line whose
+       copies sit on 21 kOhm emitter resistors with a 106 fF lead, and gain units switched at the
+       base, so an idle unit loads the line with one switch only. Lags are matched between the
+       outputs that are summed, and the lead resistor stays on C2.
+     - rows function_typical and function; attempts in doc/failures.rst
+   * - F4
+     - At fsel = 0 the clamp replica left vcl at 0.03 V, and the case q_fsel0 never finished.
+     - serious
+     - The clamp replica runs on a fixed copy of Iptat (two D units feed the npn and the replica,
+       whose sink takes 3/4 of one D) instead of Io less a copy of Iptat, so vcl no longer follows
+       the code.
+     - ``make cases`` (q_fsel0 and q_fsel15), results in doc/cases.rst
+   * - 7
+     - No bench drove the input with an edge.
+     - minor
+     - The wake bench reverses its input with a 1 ns edge at 2 us while the filter runs, through the
+       1 MOhm and 50 fF source.
+     - bench wake prints step_settle_us for both polarities
+   * - 8
+     - The notch and the all-pass were formed by adding load currents in the deck, because a second
+       filter instance did not converge.
+     - minor
+     - The response bench ties LP and HP (notch) and LP, BP and HP (all-pass) into one load, as a
+       user will. The three sweeps share one operating point: the ties are inductors and capacitors
+       that the deck switches between 1 nH and 1 GH and between 1 aF and 1 F.
+     - bench response prints notch_depth_db
+   * - 9
+     - The README results mixed figures from benches run alone with the whole run.
+     - minor
+     - The README table is copied from spec/table.md of one named whole run.
+     - README

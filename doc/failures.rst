@@ -53,15 +53,21 @@ Lead resistor on C1
 Operating point of the whole filter
    The complete filter found no DC operating point: gmin and source stepping failed, and ngspice's
    transient fallback then stopped on a too-small step or, worse, ended with nodes still moving (a
-   bench read 0.26 uA through an input whose only DC path carried 0.2 nA). Three causes were found.
-   The npn self-heating node returns NaN at zero current, so every npn13G2 now runs with selft=0
-   (the rise is under 0.2 K at a few uW). The rppd model is singular at the all-zero starting point,
-   so the running-state decks set gmin to 1e-10 S and a 1 pS shunt on every node. A second filter
-   instance in one deck never converged, so every deck holds one filter, and the response bench sums
-   the load currents for the notch and the all-pass. Starting guesses for 214 block-level nodes from
-   one converged typical run (bench/make_nodeset.py) made the typical runs converge, but the whole
-   sign-off run still fails at some corners, at -40 C and for 7 of 10 mismatch samples. This stays
-   open in the pending list.
+   bench read 0.26 uA through an input whose only DC path carried 0.2 nA). The npn self-heating
+   node returns NaN at zero current, so every npn13G2 now runs with selft=0 (the rise is under
+   0.2 K at a few uW). The first repair set gmin to 1e-10 S, put a 1 pS shunt on every node and
+   started from guesses for 214 nodes copied from one converged typical run. That held the typical
+   runs up by luck and still failed at some corners, at -40 C and for 7 of 10 mismatch samples.
+   Fix: the decks were solved without the shunt to find the nodes that only gmin defined (about 60
+   power-down nodes of the bias blocks and the conveyor gate lines), and each got a real DC path.
+   The copied guesses, the shunt and the gmin option are gone, and the decks start from values
+   written by rule in ``bench/start.spice``.
+
+Strong power-down holds on the conveyor lines
+   The first holds that keep the conveyor gate lines at their rails in power-down were short
+   switches. During DC iteration at -40 C a switch half on starved a running line, and the
+   operating point fell to the transient fallback. Fix: the holds are long and weak (0.5 um by
+   10 um), so they define the lines in power-down and cannot pull a running line.
 
 Load of the following stage
    With each output loaded by a leef_xstage X input at 1.6 uA (Rx about 8 kOhm), the pin capacitance
@@ -82,8 +88,8 @@ Ringing in the transient benches
 
 Temperature changed inside a deck
    The drift deck sets the temperature with ``option temp`` between three AC runs. The operating point
-   at -40 C after the 27 C run does not converge (the rppd model reports a singular matrix). Not fixed;
-   the drift row is listed as not measured.
+   at -40 C after the 27 C run did not converge (the rppd model reported a singular matrix). It
+   converges since the gmin-only nodes got their DC paths, and the drift row is measured.
 
 PTAT and bias
 -------------
@@ -115,14 +121,15 @@ vgnd-ok threshold
    input pair and a second stage matched to its mirror.
 
 Clamp replica at low codes
-   The vcl replica pulls Iptat out of vcln, so at fsel = 0 its npn carries Io - 5/6 Iptat and vcl
-   falls to 0.03 V. A unit copy that returns Iptat to vcln gave 0.36 V at fsel = 0 and 0.43 V at
-   fsel = 15 in block runs, but it came after the whole sign-off run and is not in this netlist. It
-   is listed as pending.
+   The vcl replica pulled Iptat out of vcln, so at fsel = 0 its npn carried Io - 5/6 Iptat and vcl
+   fell to 0.03 V. A unit copy that returns Iptat to vcln gave 0.36 V at fsel = 0 and 0.43 V at
+   fsel = 15 in block runs, so vcl still moved with the code. Fix: the replica runs on a fixed
+   copy of Iptat, two D units for the npn and the replica with a sink of 3/4 of one D, so vcl
+   no longer depends on fsel (see doc/cases.rst for the runs at fsel = 0 and 15).
 
 Start-node capacitor
    A 50 fF capacitor on the start node slowed the PTAT wake to 1.3 us at the slow corner and -40 C.
-   Its removal came after the whole sign-off run and is not in this netlist either.
+   Fix: it is removed.
 
 Signal ground buffer
 --------------------
