@@ -18,6 +18,7 @@ xla lpa vga vdl 0 leef_tb_load
 xba bpa vga vdl 0 leef_tb_load
 xha hpa vga vdl 0 leef_tb_load
 
+.include $ROOT/bench/start_off.spice
 .option method=gear
 
 .control

@@ -21,6 +21,8 @@ xla lpa vga vdl 0 leef_tb_load
 xba bpa vga vdl 0 leef_tb_load
 xha hpa vga vdl 0 leef_tb_load
 
+* en is low at t = 0, so the operating point is the power-down state
+.include $ROOT/bench/start_off.spice
 .option method=gear
 .csparam wake_stop = {wake_stop}
 
