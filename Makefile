@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/leef.toml
 CORNER ?= typical
 
-.PHONY: all test signoff sim cases start clean
+.PHONY: all test signoff sim cases start power_blocks clean
 
 # Nothing is compiled: the cells are SPICE and the measurement code is Python.
 # The build step checks that every file a configuration names is present and readable.
@@ -36,6 +36,11 @@ start:
 	signoff sim $(CASES) start_b --corner $(CORNER)
 	$(PYTHON) -m leef.measure start $(START_RUNS)a/spec/start_a/$(CORNER)/op.raw \
 		$(START_RUNS)b/spec/start_b/$(CORNER)/op.raw
+
+# Supply current of each block of the running filter, in uA, from a deck-local copy of the core
+# with one vdd net a block.
+power_blocks:
+	signoff sim $(CASES) power_blocks --corner $(CORNER)
 
 clean:
 	rm -rf build

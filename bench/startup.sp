@@ -60,6 +60,7 @@ meas tran idb find i(v.xb.vmeas) at=85u
 meas tran idc find i(v.xc.vmeas) at=85u
 meas tran tio when i(v.xc.vmeas)=0.9*ic rise=last from=60u to=70u
 meas tran trdy when v(xc.rdy)=0.5*v(vdd) rise=1 from=60u
+meas tran vgnd_v find v(xa.vgnd) at=58u
 
 let ia_ua = ia*1e6
 let ib_ua = ib*1e6
@@ -86,5 +87,6 @@ echo "iptat_after_dip_b_ua = $&idb_ua"
 echo "iptat_after_dip_c_ua = $&idc_ua"
 echo "io_wake_us = $&io_wake_us"
 echo "rdy_wake_us = $&rdy_wake_us"
+echo "vgnd_v = $&vgnd_v"
 .endc
 .end

@@ -47,3 +47,8 @@ minutes = 15
 name = "start_b"
 deck = "bench/cases/start_b.sp"
 minutes = 15
+
+[[bench]]
+name = "power_blocks"
+deck = "bench/power_blocks.sp"
+minutes = 15
