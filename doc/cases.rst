@@ -31,3 +31,9 @@ failures too.
    * - overload
      - an input of 4 Io1 held while en goes 1, 0, 1, then the LP settling after the second edge
      - not run: no time was left for its transient in this session
+   * - power_blocks
+     - supply current of each block of the running filter at the 10 MHz setting, from a copy of the core
+       in the deck with one vdd net a block (``make power_blocks``)
+     - at the typical corner, in uA: PTAT 3.91, bias 8.24, vgnd buffer 16.76, CCCII1 24.29, CCCII2 15.41,
+       CCCII3 17.02, and 13 pA for the nine level shifters together. The blocks add up to 85.63 uA, the
+       whole vdd current of the deck
