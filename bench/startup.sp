@@ -48,7 +48,9 @@ xc vdd vddd en_c_in f0 f1 f2 f3 f0b f1b f2b f3b imc leef_channel
 
 .control
 set num_threads=1
-tran 0.1u 86u 0 50n uic
+* At most 10 ns a step: with 50 ns steps the supply edge after the dip (1.0 to 3.3 V in 0.5 us)
+* took ten steps, and at -40 C gear accepted a point from which no step converged.
+tran 0.1u 86u 0 10n uic
 
 meas tran ia find i(v.xa.vmeas) at=58u
 meas tran ib find i(v.xb.vmeas) at=58u
@@ -58,6 +60,7 @@ meas tran idb find i(v.xb.vmeas) at=85u
 meas tran idc find i(v.xc.vmeas) at=85u
 meas tran tio when i(v.xc.vmeas)=0.9*ic rise=last from=60u to=70u
 meas tran trdy when v(xc.rdy)=0.5*v(vdd) rise=1 from=60u
+meas tran vgnd_v find v(xa.vgnd) at=58u
 
 let ia_ua = ia*1e6
 let ib_ua = ib*1e6
@@ -84,5 +87,6 @@ echo "iptat_after_dip_b_ua = $&idb_ua"
 echo "iptat_after_dip_c_ua = $&idc_ua"
 echo "io_wake_us = $&io_wake_us"
 echo "rdy_wake_us = $&rdy_wake_us"
+echo "vgnd_v = $&vgnd_v"
 .endc
 .end
