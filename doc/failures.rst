@@ -91,6 +91,26 @@ Temperature changed inside a deck
    at -40 C after the 27 C run did not converge (the rppd model reported a singular matrix). It
    converges since the gmin-only nodes got their DC paths, and the drift row is measured.
 
+Power-down operating point of the wake and standby decks
+   The wake deck failed its power-down operating point at typical, and the standby deck solved it
+   at 85 C but needed the transient fallback at 27 C. The held input was not the cause: its current
+   reaches vgnd through the input tie and the pin sits 0.3 mV above vgnd. The following-stage loads
+   are biased from their own supply vdl in power-down too, with their Y inputs on a vgnd held at
+   vss, and from an all-zero start Newton did not find their bias. Fix: ``bench/start_off.spice``
+   writes power-down starts by rule (latches at their pin levels with en low, bias lines off, vgnd
+   and the capacitor nodes at vss, the loads at one VBE, VGS or VSG), and both decks include it.
+
+Start-up bench at -40 C
+   At -40 C the start-up transient stopped with "timestep too small" at the PTAT npn, 0.5 us after
+   the supply dip. With 50 ns steps the 0.5 us supply edge took about ten steps, and gear accepted a
+   point from which no step converged, with either solver. Fix: steps of at most 10 ns; the stimulus
+   and the check are unchanged.
+
+Mismatch samples of the quality bench
+   Three of ten samples gave no Q. The Q = 4 sweep altered the qsel pins, so its operating point
+   started from latch levels of the Q = 1 code that contradicted the pins. Fix: the deck sets the
+   code with ``alterparam qsel = 3`` and ``reset``, so the starts follow the code.
+
 PTAT and bias
 -------------
 
