@@ -82,6 +82,9 @@ Attempts on the shape error at typical
    lead resistor 20 % lower gave 8.1 % and 30 % higher 8.3 %; CCCII3 at 6 Io found no operating
    point. The row stays unmet and listed.
 
+Benches
+-------
+
 Ringing in the transient benches
    The wake bench with trapezoidal integration showed the LP output alternating by 25 nA at every
    time step, so the settling time could not be read. Fix: the transient decks use gear integration.
