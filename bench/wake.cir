@@ -8,7 +8,7 @@
 vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
 vsupl vdl 0 {vdd}
-ven en 0 pulse(0 {vddd} 0.2u 1n 1n 10u 20u)
+ven en 0 pulse(0 {vddd} 0.2u 1n 1n {wake_stop} {2 * wake_stop})
 
 * Io1 at the bench temperature is 1.6 uA x T/300.15 K. The input holds its level through the wake
 * and reverses with a 1 ns edge at step_at, while the filter runs.
