@@ -27,18 +27,16 @@ xdrive vss en enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_tb_drive fsel={fsel} qsel
 xdut vdd vddd vss iin ilp ibp ihp vgnd enp fp0 fp1 fp2 fp3 qp0 qp1 gp0 gp1 leef_core
 .ends
 
-* Following stage: the input of a second LEEF, whose X3 runs at 4 Io, built as four
-* leef_xstage stages at 1.6 uA in parallel with Y on vgnd, so Rx is about 2 kOhm.
-* It has its own supply vdl, so that its bias does not count in the filter's current.
-* The current into the load is read as i(v.XNAME.vm).
+* Following stage: the X3 input of a second LEEF, four push devices at Io with their Y shifts, built
+* as two leef_xstage stages in parallel with Y on vgnd, so Rx is about 4 kOhm. Its Io is PTAT as in a
+* real LEEF (1.6 uA at 27 C). It has its own supply vdl, so that its bias does not count in the
+* filter's current. The current into the load is read as i(v.XNAME.vm).
 .subckt leef_tb_load pin vgnd vdl vss
 vm pin x 0
 xqa vgnd x o aa fa vcl nb pb vdl vss leef_xstage
 xqb vgnd x o ab fb vcl nb pb vdl vss leef_xstage
-xqc vgnd x o ac fc vcl nb pb vdl vss leef_xstage
-xqd vgnd x o ad fd vcl nb pb vdl vss leef_xstage
 xqo o o vss vss npn13G2 Nx=1 selft=0
-ib vdl nb 1.6u
+bib vdl nb i = 1.6u * (temper + 273.15) / 300.15
 xmnd nb nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnp pb nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpd pb pb vdl vdl sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -4,17 +4,20 @@
 .subckt leef_cccii2 v2 v1 ihp ilp vgnd io vcl f0 f1 f2 f3 en enb rdyb vdd vss
 
 * Io lines
-xmnd io io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every sink
-xmnp pb io vss vss sg13_hv_nmos w=1.86u l=2u as=0.63p ad=0.63p ps=4.58u pd=4.58u  $ narrowed for the 1.5 V higher drain, so pb carries Io
+xmnt io io nb vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ stacked diode: io sits a VGS above nb and biases the feed cascodes
+xmnd nb nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every sink
+xmnp pn nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ whole unit, its drain held at the diode level by xmnc
+xmnc pb io pn vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ the twin of xmnt at the same current, so pn equals nb
 xmpd pb pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Io diode, the unit of every source
 
 * lines held off in power-down, so that no gate line floats at zero current; long and
 * weak, so that a switch half on during DC iteration cannot starve a running line
 xoffio io enb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoffnb nb enb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xoffpb pb en vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * +ix2 into C1 and to the HP pin through an npn line
-xqm v2 vgnd d am fm vcl io pb vdd vss leef_xstage
+xqm v2 vgnd d am fm vcl nb pb vdd vss leef_xstage
 xmfm fm pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fold to 3 Io, so the npn line rests at Io for speed
 xqd d d ed vss npn13G2 Nx=1 selft=0  $ carries Io - ix2
 xred ed vss vss rppd w=0.5u l=60u  $ about 31 kOhm, gm RE near 2
@@ -30,14 +33,14 @@ xc2a ihp pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * -ix2 to the LP pin: a push pair and fold on the Y shift of the stage above
 xqla fl am vgnd vss npn13G2 Nx=1 selft=0
 xqlb fl am vgnd vss npn13G2 Nx=1 selft=0
-xmlxa vgnd io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlxb vgnd io vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlxa vgnd nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlxb vgnd nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlfa fl pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlfb fl pb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlfc fl pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlg ilp vcl fl vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbl fl ilp cap_cmim w=25.8u l=25.8u
-xcl ilp io vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ takes back the Io/2 rest
+xcl ilp nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ takes back the Io/2 rest
 
 * C2 and its short
 xc2 v2 c2b cap_cmim w=36.5u l=36.5u  $ 2 pF
