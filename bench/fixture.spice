@@ -37,9 +37,12 @@ xqa vgnd x o aa fa vcl nb pb vdl vss leef_xstage
 xqb vgnd x o ab fb vcl nb pb vdl vss leef_xstage
 xqo o o vss vss npn13G2 Nx=1 selft=0
 bib vdl nb i = 1.6u * (temper + 273.15) / 300.15
-xmnd nb nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnp pb nb vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpd pb pb vdl vdl sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnd1 nb nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnd2 nb nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnp1 pb nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnp2 pb nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpd1 pb pb vdl vdl sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpd2 pb pb vdl vdl sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vcl vcl vss 0.7
 .ends
 
