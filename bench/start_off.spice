@@ -38,11 +38,11 @@
 * following-stage loads, biased from their own supply vdl in power-down too: Y one VBE
 * above vgnd (at vss here), the folds one VSG above the 0.7 V vcl of the load
 .nodeset v(xla.x)=0 v(xla.o)={start_vbe} v(xla.nb)={start_vgs} v(xla.pb)={vdd - start_vsg}
-.nodeset v(xla.aa)={start_vbe} v(xla.ab)={start_vbe} v(xla.ac)={start_vbe} v(xla.ad)={start_vbe}
-.nodeset v(xla.fa)={0.7 + start_vsg} v(xla.fb)={0.7 + start_vsg} v(xla.fc)={0.7 + start_vsg} v(xla.fd)={0.7 + start_vsg}
+.nodeset v(xla.aa)={start_vbe} v(xla.ab)={start_vbe}
+.nodeset v(xla.fa)={0.7 + start_vsg} v(xla.fb)={0.7 + start_vsg}
 .nodeset v(xba.x)=0 v(xba.o)={start_vbe} v(xba.nb)={start_vgs} v(xba.pb)={vdd - start_vsg}
-.nodeset v(xba.aa)={start_vbe} v(xba.ab)={start_vbe} v(xba.ac)={start_vbe} v(xba.ad)={start_vbe}
-.nodeset v(xba.fa)={0.7 + start_vsg} v(xba.fb)={0.7 + start_vsg} v(xba.fc)={0.7 + start_vsg} v(xba.fd)={0.7 + start_vsg}
+.nodeset v(xba.aa)={start_vbe} v(xba.ab)={start_vbe}
+.nodeset v(xba.fa)={0.7 + start_vsg} v(xba.fb)={0.7 + start_vsg}
 .nodeset v(xha.x)=0 v(xha.o)={start_vbe} v(xha.nb)={start_vgs} v(xha.pb)={vdd - start_vsg}
-.nodeset v(xha.aa)={start_vbe} v(xha.ab)={start_vbe} v(xha.ac)={start_vbe} v(xha.ad)={start_vbe}
-.nodeset v(xha.fa)={0.7 + start_vsg} v(xha.fb)={0.7 + start_vsg} v(xha.fc)={0.7 + start_vsg} v(xha.fd)={0.7 + start_vsg}
+.nodeset v(xha.aa)={start_vbe} v(xha.ab)={start_vbe}
+.nodeset v(xha.fa)={0.7 + start_vsg} v(xha.fb)={0.7 + start_vsg}
