@@ -26,12 +26,13 @@ ac dec 40 100k 100meg
 let bp_q1 = i(v.xba.vm)
 set q1_plot = $curplot
 
-* Ib1/Ia1 = 4: both qsel pins high. The code is changed as a parameter and the circuit
-* rebuilt, so that the qsel latches start from the levels of their new pins. Pins
-* altered in place left those starts at the old code, and one mismatch sample then
-* found no operating point.
-alterparam qsel = 3
-reset
+* Ib1/Ia1 = 4: both qsel pins high. The pins are altered in place, so that the Q = 4
+* operating point grows from the solved Q = 1 state. A fresh solve from the starts
+* at qsel = 3 found no operating point at the typical corner.
+let high_level = op1.v(vddd)
+set high_level = $&high_level
+alter v.xa.xdrive.vq0 dc = $high_level
+alter v.xa.xdrive.vq1 dc = $high_level
 ac dec 40 100k 100meg
 let bp_q4 = i(v.xba.vm)
 let bp_q1 = {$q1_plot}.bp_q1

@@ -40,9 +40,7 @@ xmxc2 iin nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmxd1 iin nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmxd2 iin nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* fold, 7 Io in, so the npn line d rests at 3 Io + iin
-* At 3 Io the d node is fast enough that a modest emitter lead squares the HP and summed
-* outputs with the fit; at 1.5 Io the lead that cancels its lag also lifts the gain above 2 f0.
+* fold, 5.5 Io in, so the npn line d rests at 1.5 Io + iin
 xmfa1 f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfa2 f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfb1 f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -54,13 +52,10 @@ xmfd2 f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfe1 f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfe2 f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmff f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfg1 f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfg2 f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfg3 f pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmg d vcl f vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcb f d cap_cmim w=25.8u l=25.8u  $ 1 pF bypass of the common gate
 xqd d d ed vss npn13G2 Nx=1 selft=0
-xred ed vss vss rppd w=2u l=80u  $ about 10.5 kOhm, gm RE near 2 at 3 Io, so the copies rest on rppd more than on npn areas; 2u wide for matching
+xred ed vss vss rppd w=0.5u l=40u  $ about 21 kOhm, gm RE near 2, so the copies rest on rppd more than on npn areas
 
 * gain units switched at the base, so that an idle unit hangs only a switch on d
 xpa1 d g0 ba1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,29 +65,23 @@ xza2 ba2 g1b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1
 
 * copies into C1: 1 + g0 + 2 g1 npn units
 xqa0 v1 d ea0 vss npn13G2 Nx=1 selft=0
-xra0 ea0 vss vss rppd w=2u l=80u
-xea0 ea0 vss cap_cmim w=11.1u l=11.1u  $ 185 fF across RE: a lead near 80 MHz that cancels the pole of d and of the input node
+xra0 ea0 vss vss rppd w=0.5u l=40u
+xea0 ea0 vss cap_cmim w=8.4u l=8.4u  $ 106 fF across RE: a lead near 70 MHz that cancels the pole of d and of the input node
 xqa1 v1 ba1 ea1 vss npn13G2 Nx=1 selft=0
-xra1 ea1 vss vss rppd w=2u l=80u
-xea1 ea1 vss cap_cmim w=11.1u l=11.1u
+xra1 ea1 vss vss rppd w=0.5u l=40u
+xea1 ea1 vss cap_cmim w=8.4u l=8.4u
 xqa2 v1 ba2 ea2 vss npn13G2 Nx=1 selft=0
-xra2 ea2 vss vss rppd w=2u l=80u
-xea2 ea2 vss cap_cmim w=11.1u l=11.1u
+xra2 ea2 vss vss rppd w=0.5u l=40u
+xea2 ea2 vss cap_cmim w=8.4u l=8.4u
 xqa3 v1 ba2 ea3 vss npn13G2 Nx=1 selft=0
-xra3 ea3 vss vss rppd w=2u l=80u
-xea3 ea3 vss cap_cmim w=11.1u l=11.1u
-xca0a1 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 3 Io given back, six units
+xra3 ea3 vss vss rppd w=0.5u l=40u
+xea3 ea3 vss cap_cmim w=8.4u l=8.4u
+xca0a1 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1.5 Io given back, three units
 xca0a2 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xca0b v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca0c1 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca0c2 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca0c3 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xca1a1 ca1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xca1a2 ca1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xca1b ca1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca1c1 ca1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca1c2 ca1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca1c3 ca1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsca1 v1 g0b ca1 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xca2a1 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xca2a2 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -100,39 +89,27 @@ xca2b1 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xca2b2 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xca2c1 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xca2c2 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca2d1 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca2d2 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca2d3 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca2d4 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca2d5 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca2d6 ca2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsca2 v1 g1b ca2 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * copies to the HP pin, same units
 xqb0 ihp d eb0 vss npn13G2 Nx=1 selft=0
-xrb0 eb0 vss vss rppd w=2u l=80u
-xeb0 eb0 vss cap_cmim w=11.1u l=11.1u
+xrb0 eb0 vss vss rppd w=0.5u l=40u
+xeb0 eb0 vss cap_cmim w=8.4u l=8.4u
 xqb1 ihp ba1 eb1 vss npn13G2 Nx=1 selft=0
-xrb1 eb1 vss vss rppd w=2u l=80u
-xeb1 eb1 vss cap_cmim w=11.1u l=11.1u
+xrb1 eb1 vss vss rppd w=0.5u l=40u
+xeb1 eb1 vss cap_cmim w=8.4u l=8.4u
 xqb2 ihp ba2 eb2 vss npn13G2 Nx=1 selft=0
-xrb2 eb2 vss vss rppd w=2u l=80u
-xeb2 eb2 vss cap_cmim w=11.1u l=11.1u
+xrb2 eb2 vss vss rppd w=0.5u l=40u
+xeb2 eb2 vss cap_cmim w=8.4u l=8.4u
 xqb3 ihp ba2 eb3 vss npn13G2 Nx=1 selft=0
-xrb3 eb3 vss vss rppd w=2u l=80u
-xeb3 eb3 vss cap_cmim w=11.1u l=11.1u
+xrb3 eb3 vss vss rppd w=0.5u l=40u
+xeb3 eb3 vss cap_cmim w=8.4u l=8.4u
 xcb0a1 ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb0a2 ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb0b ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb0c1 ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb0c2 ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb0c3 ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb1a1 cb1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb1a2 cb1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb1b cb1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb1c1 cb1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb1c2 cb1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb1c3 cb1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xscb1 ihp g0b cb1 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcb2a1 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb2a2 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -140,12 +117,6 @@ xcb2b1 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb2b2 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb2c1 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb2c2 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb2d1 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb2d2 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb2d3 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb2d4 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb2d5 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb2d6 cb2 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xscb2 ihp g1b cb2 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input tie until bias-ready

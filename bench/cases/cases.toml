@@ -52,3 +52,8 @@ minutes = 15
 name = "power_blocks"
 deck = "bench/power_blocks.sp"
 minutes = 15
+
+[[bench]]
+name = "drift_parts"
+deck = "bench/cases/drift_parts.sp"
+minutes = 15
