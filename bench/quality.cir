@@ -26,9 +26,8 @@ ac dec 40 100k 100meg
 let bp_q1 = i(v.xba.vm)
 set q1_plot = $curplot
 
-* Ib1/Ia1 = 4: both qsel pins high. The pins are altered in place, so that the Q = 4
-* operating point grows from the solved Q = 1 state. A fresh solve from the starts
-* at qsel = 3 found no operating point at the typical corner.
+* Ib1/Ia1 = 4: both qsel pins high, altered in place, so that the Q = 4 operating point
+* grows from the solved Q = 1 state
 let high_level = op1.v(vddd)
 set high_level = $&high_level
 alter v.xa.xdrive.vq0 dc = $high_level

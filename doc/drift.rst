@@ -86,7 +86,7 @@ The repaired circuit
 Every source and sink of the conveyors is now a count of one unit (w = 1 um, l = 2 um at Io/2),
 and each PMOS source line is fed by two units under an NMOS cascode whose gate sits on a second
 diode stacked on the Io diode, so that the feed sees the drain voltage of its diode. Run of
-``signoff sim bench/cases/cases.toml drift_parts --corner typical`` on this netlist:
+``signoff sim bench/cases/cases.toml drift_parts --corner typical`` on commit fb5734e:
 
 .. list-table::
    :header-rows: 1
@@ -112,24 +112,24 @@ diode stacked on the Io diode, so that the feed sees the drain voltage of its di
      - 1.0002
      - 1.0002
    * - push / 2 Io, C2 integrator
-     - 0.98565
-     - 0.98782
-     - 0.98901
+     - 0.98564
+     - 0.98780
+     - 0.98897
    * - push / 2 Io, C1 integrator
-     - 0.96585
-     - 0.96973
-     - 0.97162
+     - 0.97025
+     - 0.97507
+     - 0.97781
    * - push beta
      - 1227
      - 694
      - 513
    * - f0_gm (MHz)
-     - 9.6267
-     - 9.6604
-     - 9.6532
+     - 9.6485
+     - 9.6868
+     - 9.6837
 
-The push currents now hold within 0.34 % and 0.58 % over temperature, and f0_gm moves by -0.35 %
-and -0.08 %. The push currents sit 1 to 3 % below 2 Io at every temperature, which moves f0 but
+The push currents now hold within 0.34 % and 0.78 % over temperature, and f0_gm moves by -0.40 %
+and -0.03 %. The push currents sit 1 to 3 % below 2 Io at every temperature, which moves f0 but
 not its drift.
 
 What is left
@@ -138,10 +138,10 @@ What is left
 R rises by 1.1 % from 27 to 85 C and falls by 0.94 % at -40 C, so f0 moves by about -1.1 % and
 +0.95 % from the resistor alone. f0_gm leaves n out, and n rises with temperature (the card's
 nf is 1.018 with a coefficient of 1.5e-4/K), which is why Iptat/T and f0_gm stay nearly flat
-while the true gm follows 1/R. The drift bench gives 8.8166, 8.7296 and 8.6182 MHz, so +1.00 %
-and -1.28 % against 27 C, and about 0.3 % at each end is not accounted for by these parts. A
+while the true gm follows 1/R. The drift bench gives 8.8368, 8.7533 and 8.6452 MHz, so +0.95 %
+and -1.24 % against 27 C, and about 0.3 % at each end is not accounted for by these parts. A
 resistor with a lower temperature coefficient in the PTAT cell would take out most of what is
-left. The f0 of 8.73 MHz against the 9.49 MHz that the push currents give as Ic/(n VT) is set by the node
+left. The f0 of 8.75 MHz against the 9.52 MHz that the push currents give as Ic/(n VT) is set by the node
 capacitances on v1 and v2 and by the emitter and base resistances of the push devices, and it
 is trimmed by fsel.
 
@@ -178,3 +178,8 @@ typical`` (the shape is function_typical from the response bench).
      - 1.276 %
      - 3.999 %
      - 0.3058 mW
+   * - CCCII3 back to its 1.5 Io line, because the 3 Io line found no operating point at
+       fast_cold and -40 C and for 6 of 10 mismatch samples of the quality bench
+     - 1.235 %
+     - 7.28 %
+     - 0.2818 mW

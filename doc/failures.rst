@@ -72,15 +72,44 @@ Strong power-down holds on the conveyor lines
 Load of the following stage
    With each output loaded by a leef_xstage X input at 1.6 uA (Rx about 8 kOhm), the pin capacitance
    (55 fF on the HP pin, 25 fF on LP and BP) made a pole near 300 MHz, and the shape error rose from
-   4.8 % with ideal loads to 16 %. The following stage of a LEEF is another LEEF, whose X3 runs at
-   4 Io, so the bench load is now four leef_xstage stages in parallel (Rx about 2 kOhm); the shape
-   error is then 8.2 %, still above the 5 % of the typical row.
+   4.8 % with ideal loads to 16 %. The bench load then became four leef_xstage stages in parallel
+   (eight push devices, Rx about 2 kOhm), which is stronger than the X3 input of a real next stage.
+   Fix: the load is two leef_xstage stages (four push devices at Io, Rx about 4 kOhm, as CCCII3's
+   X3) biased from a PTAT current, 1.6 uA at 27 C. With the honest load the shape error rose from
+   4.96 % to 7.03 % on the same filter.
+
+Feed ratio of the PMOS source lines
+   Each PMOS source line was fed by one NMOS unit narrowed to 1.86 um, because its drain sits about
+   1.5 V above its diode's. The narrowing held the ratio at 27 C only: pb/Io went from 1.019 at -40 C
+   to 0.989 at 85 C, each integrator's push current (its sources less its sinks) followed it, and
+   f0 drifted by 5.8 %. Fix: whole units under an NMOS cascode whose gate sits on a second diode
+   stacked on the Io diode, so that the feed sees its diode's drain voltage; f0_drift 1.38 %.
+
+Half-width units
+   Half units 1 um wide against whole units 2 um wide changed their ratio with temperature, and
+   moved the push currents of the two integrators by 1.6 % and 1.3 % in opposite directions. Fix:
+   every conveyor source and sink is a count of one unit (w = 1 um, l = 2 um at Io/2); f0_drift
+   1.24 % (doc/drift.rst).
+
+Operating point with a 3 Io line in CCCII3
+   CCCII3's npn line at 3 Io (a 7 Io fold, 10.5 kOhm emitter resistors and 185 fF leads) brought
+   the shape at typical to 4.0 % under the honest load. Its operating point did not solve at the
+   fast_cold corner at -40 C (dynamic gmin, true gmin and source stepping all failed, then the
+   transient fallback), nor for 6 of 10 mismatch samples of the quality bench, and the logs show
+   the emitter resistors of the npn lines driven past the model's vmax while Newton searched.
+   Other resistor widths moved the failure between the Q = 4 point and the cold corner. Not fixed:
+   CCCII3 keeps its 1.5 Io line, whose operating point solves everywhere, and the shape stays
+   unmet.
 
 Attempts on the shape error at typical
-   Recorded runs, all at the typical corner with the whole filter and the 2 kOhm load: the first
-   whole run gave 8.2 %; a lighter wire estimate on the HP pin (10 fF for 20 fF) gave 7.7 %; a
-   lead resistor 20 % lower gave 8.1 % and 30 % higher 8.3 %; CCCII3 at 6 Io found no operating
-   point. The row stays unmet and listed.
+   With the two-stage load and the unit-built conveyors (7.28 % as built), runs of the response
+   bench at typical with changed copies of the deck gave: CCCII3 HP leads of 80 fF 9.18 % and
+   150 fF 10.81 %; the CCCII2 emitter lead at 60 fF 7.27 % and 100 fF 7.36 %; pairs of v1 and HP
+   leads with that lead at 60 fF 7.71 to 9.30 %; vgnd made stiff with 100 pF, as a diagnosis only,
+   6.62 %. The 3 Io line of the entry above reached 3.7 to 4.1 % with leads of 170 to 185 fF but
+   has no robust operating point. The first cut's attempts under the four-stage load were 7.7 to
+   8.3 % (a lighter HP wire estimate, the lead resistor 20 % lower and 30 % higher). The row stays
+   unmet and listed, with 7.28 %.
 
 Benches
 -------
@@ -110,9 +139,12 @@ Start-up bench at -40 C
    and the check are unchanged.
 
 Mismatch samples of the quality bench
-   Three of ten samples gave no Q. The Q = 4 sweep altered the qsel pins, so its operating point
-   started from latch levels of the Q = 1 code that contradicted the pins. Fix: the deck sets the
-   code with ``alterparam qsel = 3`` and ``reset``, so the starts follow the code.
+   Three of ten samples gave no Q in the first circuit. The Q = 4 sweep altered the qsel pins while
+   the latch starts stayed at the Q = 1 code. A rebuild with ``alterparam qsel = 3`` and ``reset``
+   made the starts follow the code, but that fresh solve at qsel = 3 failed at typical once CCCII3
+   had its 3 Io line (see above). With the conveyors built from units and the 1.5 Io line, the deck
+   again alters the pins in place and grows the Q = 4 point from the solved Q = 1 state, and all
+   ten samples solve.
 
 PTAT and bias
 -------------
