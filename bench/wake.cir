@@ -10,10 +10,10 @@ vsupd vddd 0 {vddd}
 vsupl vdl 0 {vdd}
 ven en 0 pulse(0 {vddd} 0.2u 1n 1n {wake_stop} {2 * wake_stop})
 
-* Io1 at the bench temperature is 1.6 uA x T/300.15 K. The input holds its level through the wake
+* Io1 at the bench temperature is 1.6 uA x (fsel + 1)/6 x T/300.15 K. The input holds its level through the wake
 * and reverses with a 1 ns edge at step_at, while the filter runs.
 xa vdd vddd 0 ina lpa bpa hpa vga en leef_tb fsel={fsel} qsel={qsel} gsel={gsel}
-bsa 0 sa i = v(polarity) * v(step) * 0.25 * 1.6u * (temper + 273.15) / 300.15
+bsa 0 sa i = v(polarity) * v(step) * 0.25 * 1.6u * {(fsel + 1) / 6} * (temper + 273.15) / 300.15
 vpolarity polarity 0 1
 vstep step 0 pwl(0 1 {step_at} 1 {step_at + 1e-9} -1)
 xsa ina vga sa 0 leef_tb_source
