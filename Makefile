@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/leef.toml
 CORNER ?= typical
 
-.PHONY: all test signoff sim cases start power_blocks clean
+.PHONY: all test signoff sim cases start power_blocks drift_parts clean
 
 # Nothing is compiled: the cells are SPICE and the measurement code is Python.
 # The build step checks that every file a configuration names is present and readable.
@@ -41,6 +41,10 @@ start:
 # with one vdd net a block.
 power_blocks:
 	signoff sim $(CASES) power_blocks --corner $(CORNER)
+
+# Iptat, its resistor, the Io copies and the push currents at -40, 27 and 85 C
+drift_parts:
+	signoff sim $(CASES) drift_parts --corner $(CORNER)
 
 clean:
 	rm -rf build
