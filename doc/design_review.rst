@@ -158,8 +158,10 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
      - f0 drift never measured: -3.6 % at 85 C when run alone, no operating point at -40 C. The plan
        budgeted 2.2 % in all.
      - serious
-     - The drift is broken down by block at -40, 27 and 85 C in doc/drift.rst, and the causes found
-       there are repaired in the conveyors.
+     - The drift is broken down by part at -40, 27 and 85 C in doc/drift.rst. The push currents
+       followed a narrowed feed and half-width units, so every conveyor source and sink is now a count
+       of one MOS unit at Io/2 and each PMOS source line is fed through a cascode. What is left is
+       mostly the rppd temperature coefficient of the PTAT resistor.
      - row f0_drift (bench drift), at every corner
    * - F2
      - Power 67 % over the row: 0.585 mW, 177 uA at typical, CCCII3 alone about 70 uA.
@@ -186,7 +188,10 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
      - Power is met first. CCCII3 has a 4 Io push quad (Rx3 about 4 kOhm), one 1.5 Io npn line whose
        copies sit on 21 kOhm emitter resistors with a 106 fF lead, and gain units switched at the
        base, so an idle unit loads the line with one switch only. Lags are matched between the
-       outputs that are summed, and the lead resistor stays on C2.
+       outputs that are summed, and the lead resistor stays on C2. The bench load is now the X3
+       input of a real next stage (Rx about 4 kOhm), which is lighter than before, and under it the
+       shape misses the typical row. A 3 Io line in CCCII3 met it but found no robust operating
+       point, so function_typical stays unmet and listed with its best figure.
      - rows function_typical and function; attempts in doc/failures.rst
    * - F4
      - At fsel = 0 the clamp replica left vcl at 0.03 V, and the case q_fsel0 never finished.
