@@ -108,7 +108,7 @@ Attempts on the shape error at typical
    leads with that lead at 60 fF 7.71 to 9.30 %; vgnd made stiff with 100 pF, as a diagnosis only,
    6.62 %. The 3 Io line of the entry above reached 3.7 to 4.1 % with leads of 170 to 185 fF but
    has no robust operating point. The first cut's attempts under the four-stage load were 7.7 to
-   8.3 % (a lighter HP wire estimate, the lead resistor 20 % lower and 30 % higher). The row stays
+   8.3 % (a lighter HP wire estimate, Rz 20 % lower and 30 % higher). The row stays
    unmet and listed, with 7.28 %.
 
 Benches
