@@ -188,7 +188,7 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
      - Power is met first. CCCII3 has a 4 Io push quad (Rx3 about 4 kOhm), one 1.5 Io npn line whose
        copies sit on 21 kOhm emitter resistors with a 106 fF lead, and gain units switched at the
        base, so an idle unit loads the line with one switch only. Lags are matched between the
-       outputs that are summed, and Rz, the lead resistor, stays on C2. The bench load is now the X3
+       outputs that are summed, and Rz stays in series with C2. The bench load is now the X3
        input of a real next stage (Rx about 4 kOhm), which is lighter than before, and under it the
        shape misses the typical row. A 3 Io line in CCCII3 met it but found no robust operating
        point, so function_typical stays unmet and listed with its best figure.
