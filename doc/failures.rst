@@ -97,9 +97,14 @@ Operating point with a 3 Io line in CCCII3
    fast_cold corner at -40 C (dynamic gmin, true gmin and source stepping all failed, then the
    transient fallback), nor for 6 of 10 mismatch samples of the quality bench, and the logs show
    the emitter resistors of the npn lines driven past the model's vmax while Newton searched.
-   Other resistor widths moved the failure between the Q = 4 point and the cold corner. Not fixed:
-   CCCII3 keeps its 1.5 Io line, whose operating point solves everywhere, and the shape stays
-   unmet.
+   Other resistor widths moved the failure between the Q = 4 point and the cold corner. The 3 Io
+   copy and give-back meet on v1, whose only DC path is the damping stage of CCCII1 (it sinks Io/2
+   and sources 2 Io), so during DC iteration a larger difference drove v1 to a rail. The solution
+   exists (a ``dc temp`` sweep from 27 C carried it to -40 C). An anti-parallel pair of npn diodes
+   from v1 to vgnd, off in operation, made the cold corner solve, with a shape of 4.0 %, but the
+   Q = 4 point of the quality bench then failed at typical and for a mismatch sample, with emitter
+   nodes of the npn lines of CCCII2 and CCCII3 driven to about 1e10 V by Newton. Not fixed: CCCII3
+   keeps its 1.5 Io line, whose operating point solves everywhere, and the shape stays unmet.
 
 Attempts on the shape error at typical
    With the two-stage load and the unit-built conveyors (7.28 % as built), runs of the response
