@@ -9,7 +9,7 @@ xma2 a pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xq1 a a y vss npn13G2 Nx=1 selft=0  $ at Io, the same VBE density as each push device
 xmy1 y nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ takes Io back out of Y
 xmy2 y nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcy a y cap_cmim w=25.8u l=25.8u  $ 1 pF across the shift diode: a follows y at f0 and above, not 16 kOhm into the push bases
+xcy a y cap_cmim w=18.2u l=18.2u  $ 0.5 pF across the shift diode: a follows y near f0 and above, not 16 kOhm into the push bases, and charges within the wake
 
 * push pair, 2 Io at rest, so Rx = VT/(2 Io)
 xq3a f a x vss npn13G2 Nx=1 selft=0  $ two separate devices at Io each
