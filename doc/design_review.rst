@@ -191,7 +191,8 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
        outputs that are summed, and Rz stays in series with C2. The bench load is now the X3
        input of a real next stage (Rx about 4 kOhm), which is lighter than before, and under it the
        shape misses the typical row. A 3 Io line in CCCII3 met it but found no robust operating
-       point, so function_typical stays unmet and listed with its best figure.
+       point, and the Y-shift bypass was halved for the wake at the slow cold corner, so
+       function_typical stays unmet and listed with its figure.
      - rows function_typical and function; attempts in doc/failures.rst
    * - F4
      - At fsel = 0 the clamp replica left vcl at 0.03 V, and the case q_fsel0 never finished.

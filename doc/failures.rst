@@ -113,8 +113,24 @@ Attempts on the shape error at typical
    leads with that lead at 60 fF 7.71 to 9.30 %; vgnd made stiff with 100 pF, as a diagnosis only,
    6.62 %. The 3 Io line of the entry above reached 3.7 to 4.1 % with leads of 170 to 185 fF but
    has no robust operating point. The first cut's attempts under the four-stage load were 7.7 to
-   8.3 % (a lighter HP wire estimate, Rz 20 % lower and 30 % higher). The row stays
-   unmet and listed, with 7.28 %.
+   8.3 % (a lighter HP wire estimate, Rz 20 % lower and 30 % higher). The Y-shift bypass then went
+   from 1 pF to 0.5 pF for the wake (next entry), which gave 8.44 % at typical. The row stays unmet
+   and listed.
+
+Wake at the slow cold corner
+   With the unit-built conveyors the wake settled in 1.56 us at slow_cold, over the 1.5 us row.
+   A run with the inner nodes saved showed three causes in turn. The vgnd buffer's cascode bias
+   (0.2 uA into a 0.5 um by 16 um diode) comes up only 0.3 us after its pbias line, so for a while
+   the floating driver lifts the npn sink's base with no input stage to hold it, and vgnd, already
+   at 0.5 V, collapsed to 10 mV at 0.5 us and took bias-ready back down. The release then came
+   only at 1.0 us, and each 1 pF Y-shift bypass needed another 0.6 us to charge its diode's VBE
+   from Io, so the integrators were kicked at the release and LP settled at 1.56 us. Smaller
+   power-down holds (less charge injected into the source lines) and a cascode bias four times
+   faster did not stop the collapse, because pbias itself arrives late. Fix: the Y-shift bypass is
+   0.5 pF, and the wake settles in 1.24 us at slow_cold and 0.82 us at typical. It costs shape
+   (8.44 % at typical, 9.76 % at fast_cold against the 10 % of the function row). 0.75 pF gave
+   1.60 us. The collapse of vgnd at the slow corner is not fixed.
+
 
 Benches
 -------
