@@ -22,7 +22,7 @@ sim:
 signoff:
 	signoff run $(CONFIG)
 
-# Cases that no locked row reaches; their results are written down in doc/cases.rst.
+# Cases that no locked row reaches; their results are written down in Cases outside the locked rows.
 CASES := bench/cases/cases.toml
 cases:
 	@for bench in q_fsel0 q_fsel15 wake_q4_g4 wake_f0_q4 overload; do \

@@ -51,4 +51,4 @@ wake_f0_q4, which ran on commit 9c47329 after its input was scaled to the code i
        vdd current of the deck
    * - drift_parts (``make drift_parts``)
      - Iptat, its resistor, the Io copies and the push currents at -40, 27 and 85 C
-     - tabled in doc/drift.rst
+     - tabled in Drift of f0, section The repaired circuit

@@ -41,7 +41,7 @@ part.
      - serious
      - Rz on C2 is 16 equal units of rppd and switch, fsel + 1 of them on, so Rz/Rx holds at every
        code. The first cut needed no lead resistor on C1.
-     - ``make cases`` runs Q at fsel = 0 and 15 (bench/cases), results in doc/cases.rst
+     - ``make cases`` runs Q at fsel = 0 and 15 (bench/cases), results in Cases outside the locked rows
    * - R5
      - A 1 MOhm source resistance returned to vss drew 1.15 uA from the input at vgnd.
      - serious
@@ -153,12 +153,12 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
        ``op`` before its ``ac`` or ``tran``.
      - no note "an operating point converged only by ngspice's transient fallback" in the whole run;
        every running deck prints vgnd_v; ``make start`` solves the running state from a second rule
-       set (``bench/cases/start_b.spice``), results in doc/cases.rst
+       set (``bench/cases/start_b.spice``), results in Cases outside the locked rows
    * - F1
      - f0 drift never measured: -3.6 % at 85 C when run alone, no operating point at -40 C. The plan
        budgeted 2.2 % in all.
      - serious
-     - The drift is broken down by part at -40, 27 and 85 C in doc/drift.rst. The push currents
+     - The drift is broken down by part at -40, 27 and 85 C in Drift of f0. The push currents
        followed a narrowed feed and half-width units, so every conveyor source and sink is now a count
        of one MOS unit at Io/2 and each PMOS source line is fed through a cascode. What is left is
        mostly the rppd temperature coefficient of the PTAT resistor.
@@ -193,14 +193,14 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
        shape misses the typical row. A 3 Io line in CCCII3 met it but found no robust operating
        point, and the Y-shift bypass was halved for the wake at the slow cold corner, so
        function_typical stays unmet and listed with its figure.
-     - rows function_typical and function; attempts in doc/failures.rst
+     - rows function_typical and function; attempts in Design failures, section Conveyors
    * - F4
      - At fsel = 0 the clamp replica left vcl at 0.03 V, and the case q_fsel0 never finished.
      - serious
      - The clamp replica runs on a fixed copy of Iptat (two D units feed the npn and the replica,
        whose sink takes 3/4 of one D) instead of Io less a copy of Iptat, so vcl no longer follows
        the code.
-     - ``make cases`` (q_fsel0 and q_fsel15), results in doc/cases.rst
+     - ``make cases`` (q_fsel0 and q_fsel15), results in Cases outside the locked rows
    * - 7
      - No bench drove the input with an edge.
      - minor

@@ -89,7 +89,7 @@ Half-width units
    Half units 1 um wide against whole units 2 um wide changed their ratio with temperature, and
    moved the push currents of the two integrators by 1.6 % and 1.3 % in opposite directions. Fix:
    every conveyor source and sink is a count of one unit (w = 1 um, l = 2 um at Io/2); f0_drift
-   1.24 % (doc/drift.rst).
+   1.24 % (Drift of f0).
 
 Operating point with a 3 Io line in CCCII3
    CCCII3's npn line at 3 Io (a 7 Io fold, 10.5 kOhm emitter resistors and 185 fF leads) brought
@@ -159,6 +159,15 @@ Start-up bench at -40 C
    point from which no step converged, with either solver. Fix: steps of at most 10 ns; the stimulus
    and the check are unchanged.
 
+Start-up bench at fast_cold, -40 C
+   In the whole run on commit cbc6060 the same stop came back at fast_cold and -40 C, 3.5 ns after
+   the third enable rose. That channel's level shifter switches in about 1 ns and kicks the fsel
+   lines, which the three channels of the deck share, and gear with 10 ns steps again accepted a
+   point from which no step converged. Channel a itself moved by no more than a 6 % dip in its Io
+   for 2 ns. Fix: steps of at most 5 ns, with the stimulus and the check unchanged. The run then
+   gives 1.3846 uA in every case (``signoff sim signoff/leef.toml startup --corner fast_cold --at
+   temp=-40``, 167 s on one thread).
+
 Mismatch samples of the quality bench
    Three of ten samples gave no Q in the first circuit. The Q = 4 sweep altered the qsel pins while
    the latch starts stayed at the Q = 1 code. A rebuild with ``alterparam qsel = 3`` and ``reset``
@@ -201,7 +210,7 @@ Clamp replica at low codes
    fell to 0.03 V. A unit copy that returns Iptat to vcln gave 0.36 V at fsel = 0 and 0.43 V at
    fsel = 15 in block runs, so vcl still moved with the code. Fix: the replica runs on a fixed
    copy of Iptat, two D units for the npn and the replica with a sink of 3/4 of one D, so vcl
-   no longer depends on fsel (see doc/cases.rst for the runs at fsel = 0 and 15).
+   no longer depends on fsel (see Cases outside the locked rows for the runs at fsel = 0 and 15).
 
 Start-node capacitor
    A 50 fF capacitor on the start node slowed the PTAT wake to 1.3 us at the slow corner and -40 C.
