@@ -131,6 +131,32 @@ Wake at the slow cold corner
    (8.44 % at typical, 9.76 % at fast_cold against the 10 % of the function row). 0.75 pF gave
    1.60 us. The collapse of vgnd at the slow corner is not fixed.
 
+Cost of the 0.5 pF Y-shift bypass in Q, and the attempts to win the 1 pF back
+   The whole run on commit cbc6060 showed what the smaller bypass costs in Q. At typical the Q
+   error went from 2.04 % and 3.89 % (1 pF, commit fb5734e) to 4.76 % and 14.16 % at Q = 1 and 4,
+   and over the mismatch samples to 17.2 % and 52.2 % at sample 8. Both corner rows are still met.
+   Three attempts followed, each on a copy of a deck run at one corner.
+
+   Rz units of 9 um and 12 um instead of 5 um, to give back the lead the bypass took
+   (``signoff sim signoff/leef.toml quality`` and ``response`` at typical): Q errors of 2.81 % and
+   5.52 %, then 1.40 % and 0.15 %, but the shape rose to 8.91 % and 9.26 %, which leaves no margin
+   under the 10 % of the function row at fast_cold, and with 12 um mismatch sample 3 found no
+   operating point. Rz stays at 5 um.
+
+   A hold on the vgnd buffer's output stage (a kicked node, released once the cascode bias is
+   up, holds the npn sink base low and the PMOS gate high), on a hand-run copy of the slow_cold
+   wake deck with a 1 pF bypass: vgnd still fell to 10 mV at 0.5 us with both output devices held
+   off. The collapse is therefore not the floating driver alone. It comes as Io arrives, and the
+   likely cause, not yet measured device by device, is that the NMOS sinks of the conveyors on
+   vgnd come up before their PMOS sources while nothing drives vgnd until the buffer runs.
+
+   The same hold with a pull of 8 Iptat/2 on pbias while it lasts, so that the buffer runs from
+   0.55 us: the dip was short (vgnd back at 0.42 V by 0.55 us), but vgnd then followed vref, which
+   itself ramps until about 0.9 us, and the release moved only from 1.0 to 0.95 us. The 1 pF
+   bypasses, charged at Io from about 0.45 us, still kicked C2 at 1.15 us and LP settled near
+   1.5 us. What sets the wake with 1 pF is the bypass charge at Io and the vref ramp, so a fix
+   has to precharge the bypasses or speed up vref. Not done here: the bypass stays at 0.5 pF.
+
 
 Benches
 -------
