@@ -138,7 +138,7 @@ What is left
 R rises by 1.1 % from 27 to 85 C and falls by 0.94 % at -40 C, so f0 moves by about -1.1 % and
 +0.95 % from the resistor alone. f0_gm leaves n out, and n rises with temperature (the card's
 nf is 1.018 with a coefficient of 1.5e-4/K), which is why Iptat/T and f0_gm stay nearly flat
-while the true gm follows 1/R. The drift bench gives 8.8368, 8.7533 and 8.6452 MHz, so +0.95 %
+while the true gm follows 1/R. The drift bench at typical on commit fb5734e gives 8.8368, 8.7533 and 8.6452 MHz, so +0.95 %
 and -1.24 % against 27 C, and about 0.3 % at each end is not accounted for by these parts. A
 resistor with a lower temperature coefficient in the PTAT cell would take out most of what is
 left. The f0 of 8.75 MHz against the 9.52 MHz that the push currents give as Ic/(n VT) is set by the node
@@ -182,4 +182,9 @@ typical`` (the shape is function_typical from the response bench).
        fast_cold and -40 C and for 6 of 10 mismatch samples of the quality bench
      - 1.235 %
      - 7.28 %
+     - 0.2818 mW
+   * - Y-shift bypass of every X stage at 0.5 pF for the wake at slow_cold; figures from the whole
+       run on commit cbc6060 (``.ci/run``), where f0_drift is 1.62 % at worst, at slow_hot
+     - 1.268 %
+     - 8.44 %
      - 0.2818 mW

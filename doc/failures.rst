@@ -135,9 +135,9 @@ Cost of the 0.5 pF Y-shift bypass in Q, and the attempts to win the 1 pF back
    The whole run on commit cbc6060 showed what the smaller bypass costs in Q. At typical the Q
    error went from 2.04 % and 3.89 % (1 pF, commit fb5734e) to 4.76 % and 14.16 % at Q = 1 and 4,
    and over the mismatch samples to 17.2 % and 52.2 % at sample 8. Both corner rows are still met.
-   Three attempts followed, each on a copy of a deck run at one corner.
+   Three attempts followed, each run at one corner.
 
-   Rz units of 9 um and 12 um instead of 5 um, to give back the lead the bypass took
+   Rz units of 9 um and 12 um instead of 5 um, to give back the phase lead that the bypass took away
    (``signoff sim signoff/leef.toml quality`` and ``response`` at typical): Q errors of 2.81 % and
    5.52 %, then 1.40 % and 0.15 %, but the shape rose to 8.91 % and 9.26 %, which leaves no margin
    under the 10 % of the function row at fast_cold, and with 12 um mismatch sample 3 found no
