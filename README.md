@@ -4,9 +4,9 @@ LEEF is a current-mode, electronically tuned second-order channel filter for the
 duty-cycled low-IF receiver on IHP SG13G2. One current input gives simultaneous low-pass, band-pass
 and high-pass current outputs, and notch and all-pass responses are formed by tying outputs into one
 load. It is the translinear biquad of three second-generation current-controlled conveyors (CCCII)
-and two grounded 2 pF MIM capacitors, with every conveyor current a mirror copy of one PTAT current,
-so that Rx = VT/(2 Io) tracks the bias resistor rather than absolute temperature and f0 stays flat.
-This repository holds the first cut of the whole filter on transistors, in hand-written SPICE.
+and two grounded 2 pF MIM capacitors. Every conveyor current is a mirror copy of one PTAT current,
+so Rx = VT/(2 Io) follows the bias resistor rather than absolute temperature and f0 stays flat.
+This repository holds the whole filter on transistors, in hand-written SPICE. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -24,68 +24,108 @@ This repository holds the first cut of the whole filter on transistors, in hand-
    outputs: ilp (-ix2), ibp (-k1 ix1), ihp (the whole current into C1), each into a load at vgnd
 ```
 
-Each conveyor is built from `leef_xstage`: an all-npn translinear X stage whose push collectors are
-folded into a PMOS common gate, so that each output that needs -ix has an X stage of its own and no
-signal passes a PMOS gate line. The cells are in `cells/`, one subcircuit a file.
+CCCII1 and CCCII2 are built from `leef_xstage`, an all-npn X stage whose push collectors are folded
+into a PMOS common gate, so each output that needs -ix has an X stage of its own and no signal passes
+a PMOS gate line. CCCII3 has a push quad at 4 Io, so its X input sits near 4 kOhm. Every conveyor
+source and sink is a count of one MOS unit (w = 1 um, l = 2 um at Io/2), which keeps the push
+currents a fixed ratio of Iptat over temperature. The cells are in `cells/`, one subcircuit a file.
+
+## Deviation from the specification: the X stage
+
+The specification names an all-npn crossed-quad X stage. A class-AB crossed quad sets its rest
+current, and so Rx, by the product of four npn areas, and the kit gives every npn13G2 instance a
+10 % area sigma. Sigma of Rx would be about 10 % and sigma of Q about 7 %, so the ten mismatch
+samples of q_error_1_mismatch would all pass only about one run in five. Eight instances a
+position, or emitter degeneration, would cost eight times the node capacitance or 2.85 times the
+current. LEEF therefore uses a class-A loop of two VBE (a Y shift diode and a push pair) whose rest
+current is set by MOS sinks, so Rx = VT/(2 Io) rests on MOS unit ratios, and k1 and k3 are ratios
+of MOS bias units chosen by the pins. The cell is `leef_xstage`.
 
 ## Results
 
-Figures at the typical corner come from `signoff sim signoff/leef.toml BENCH --corner typical` on the
-schematic netlist (`cells/`, with estimated wire loads); the status column is the whole sign-off run
-(`signoff run signoff/leef.toml`, four corners and the mismatch samples) of the same netlist.
+From `.ci/run` on a clean clone of commit de5e3f1 with an empty HOME: the whole sign-off
+(`signoff run signoff/leef.toml`), which took 1167 s on eight cores, on the schematic netlist at the four
+corners and over the fixed-seed mismatch samples. The table is copied from `spec/table.md` of that
+run. Every figure here comes from the schematic; nothing is extracted yet. The run ended SIGNOFF OPEN:
+11 of 21 rows met, and every row that is missed or not measured stands in `signoff/pending`.
 
-| Row | Limit | Typical | Whole run |
-|---|---|---|---|
-| function_typical | at most 5 % | 8.2 % | missed (pending) |
-| function | at most 10 % | 8.2 % | no value at slow_cold (pending) |
-| f0_untrimmed (stretch) | 8.5 to 11.5 MHz | 10.33 MHz | printed |
-| lp_thd | at most -35 dBc | -45.7 dBc | met at every corner |
-| wake_settle | at most 1.5 us | | met at every corner |
-| standby_current | at most 100 nA at 85 C | | met at every corner |
-| startup | at least 0.6 uA | | met at every corner |
-| vce_max | at most 1.2 V | 1.06 V at 85 C | no value at -40 C (pending) |
-| vgnd_stability | at least 45 degrees | 90.3 degrees | no value at three corners (pending) |
-| power | at most 0.35 mW | 0.585 mW | missed (pending) |
-| f0_drift, q_error_1, q_error_4 and the mismatch rows | | | no value where the operating point fails (pending) |
-| model_agreement, ctrl_bench, ctrl_reset, flow rows | | | parts not built yet (pending) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| f0 change from its 27 C value across -40 to 85 C, 10 MHz setting | at most 3 | 1.6208 | % | slow_hot | 1.0403 | 1.6208 | met on the schematic |
+| Q error from its set value at Ib1/Ia1 = 1, 10 MHz setting | at most 12 | 5.4787 | % | fast_cold | 3.1198 | 5.4787 | met on the schematic |
+| Q error from its set value at Ib1/Ia1 = 4, 10 MHz setting | at most 25 | 17.787 | % | fast_cold | 7.0126 | 17.787 | met on the schematic |
+| enable edge to low-pass output within 2% of final, Q = 1, DC input 0.25 Io1 | at most 1.5 | 1.2411 | us | slow_cold | 0.7633 | 1.2411 | met on the schematic |
+| power-down supply current at 85 C | at most 100 | 4.7634 | nA | fast_cold temp=85 | 0.24389 | 4.7634 | met on the schematic |
+| low-pass THD at f0/10, 0.25 Io1 peak input | at most -35 | -38.538 | dBc | slow_hot | -44.443 | -38.538 | met on the schematic |
+| power at 3.3 V, 10 MHz setting | at most 0.35 | 0.28184 | mW | typical | 0.28184 | 0.28184 | met on the schematic |
+| largest collector-emitter voltage of any npn13G2 at the operating point | at most 1.2 | 1.0482 | V | slow_hot temp=85 | 1.0405 | 1.0482 | met on the schematic |
+| LP, BP, HP, notch and all-pass against one fitted biquad, f0/10 to 3 f0 | at most 5 | 8.4392 | % | typical | 8.4392 | 8.4392 | missed on the schematic |
+| LP, BP, HP, notch and all-pass against one fitted biquad, f0/10 to 3 f0 | at most 10 | 9.7648 | % | fast_cold | 7.3796 | 9.7648 | met on the schematic |
+| phase margin of the signal-ground buffer loop with its real load | at least 45 | 92.506 | deg | fast_cold | 92.506 | 93.727 | met on the schematic |
+| PTAT current after a slow supply ramp with enable high | at least 0.6 | 1.1311 | uA | slow_hot temp=-40 | 1.1311 | 2.1257 | met on the schematic |
+| Q error at Ib1/Ia1 = 1 over mismatch samples | at most 12 | 17.246 | % | typical sample 8 | 1.2583 | 17.246 | missed on the schematic |
+| Q error at Ib1/Ia1 = 4 over mismatch samples | at most 25 | 52.178 | % | typical sample 8 | 9.8991 | 52.178 | missed on the schematic |
+| low-pass THD at f0/10 over mismatch samples | at most -35 | -27.886 | dBc | typical sample 3 | -42.879 | -27.886 | missed on the schematic |
+| Verilog-A model f0 against the transistors at the same corner, 10 MHz setting | at most 3 |  | % |  |  |  | not measured |
+| failed checks of the self-checking controller bench | at most 0 |  |  |  |  |  | not measured |
+| controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| router violations of the controller layout | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| untrimmed f0 at the 10 MHz setting | at least 8.5, at most 11.5 | 7.0065 | MHz | slow_hot | 7.0065 | 10.783 | missed on the schematic (stretch) |
+| lowest f0 reached by the Io setting (model) | at most 2.5 |  | MHz |  |  |  | not measured (stretch) |
+| highest f0 reached by the Io setting (model) | at least 20 |  | MHz |  |  |  | not measured (stretch) |
 
-The response fit at typical gives f0 = 10.33 MHz, Q = 1.04 at the Q = 1 setting, a gain of -0.98 (the
-outputs are inverting) and a notch depth of -28.9 dB at f0.
+The stretch row f0_untrimmed gates nothing; it is missed at slow_hot (7.01 MHz) and slow_cold
+(7.22 MHz), and the 10 MHz setting gives 8.67 MHz at typical (Drift of f0, section What is left).
 
-Rows that are not met, and every part not built yet, are listed in `signoff/pending` with the reason.
+## Supply current by block
+
+From `make power_blocks` (`signoff sim bench/cases/cases.toml power_blocks --corner typical`) on
+commit 0026915, at the 10 MHz setting (fsel = 5, Q = 1) with a copy of the core in the deck that has
+one vdd net a block.
+
+| Block | Current (uA) |
+|---|---|
+| leef_ptat | 3.91 |
+| leef_bias | 8.24 |
+| leef_vgnd | 16.93 |
+| leef_cccii1 | 24.13 |
+| leef_cccii2 | 15.29 |
+| leef_cccii3 | 16.90 |
+| leef_ls, nine together | 0.000013 |
+| all, the whole vdd current | 85.41 |
+
+At 3.3 V this is 0.282 mW against the 0.35 mW of the power row.
 
 ## Use
 
 Tools this project needs: `signoff` (the project's sign-off command), ngspice 45 with the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and make. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+kit under `$PDK_ROOT`, Python 3 with numpy and scipy (pytest for the tests), and make. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list, `signoff/pending`, which CI prints.
 
-Run every bench through signoff at the typical corner (`CORNER=slow_hot` and so on for the others):
+| Command | What it runs |
+|---|---|
+| `make sim` | every bench through `signoff sim` at one corner (`CORNER=typical` by default) |
+| `make cases` | the cases outside the locked rows (Q at fsel = 0 and 15, wake at the slowest settings, overload) |
+| `make start` | the running state from two different sets of starts, which must agree within 1 mV |
+| `make power_blocks` | the supply current of every block |
+| `make drift_parts` | Iptat, its resistor, the Io copies and the push currents at -40, 27 and 85 C |
+| `make signoff` | the whole sign-off, every corner and the mismatch samples |
+| `python3 -m pytest -q tests` | the tests of the measurement code and of the operating-point comparison |
 
-    make sim
-
-Run the tests:
-
-    python3 -m pytest -q tests
-
-`make signoff` runs the whole sign-off (every corner, the mismatch samples and every check), which is
-what CI does after the tests.
-
-## Run times
-
-Wall times of `signoff sim ... --corner typical`, measured while about sixteen ngspice runs shared
-the eight cores, so each run had roughly a third of a core: response (AC) 31 to 48 s, power 183 s,
-wake 338 s and thd 525 s. The aims are 20 s for an AC deck and 3 minutes for a transient on one
-thread; the AC deck and the two long transients miss them, and no uncontended single-thread time was
-taken. The whole sign-off run took 30 minutes on eight cores.
+CI (`.ci/run`) installs the Python packages, runs the tests and then the whole sign-off, and prints
+`signoff/pending` and its wall time.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
-| bench/ | ngspice testbenches, their shared fixture and the operating-point guesses |
+| bench/ | ngspice testbenches, their shared fixture and the starts written by rule |
+| bench/cases/ | benches of the cases outside the locked rows |
 | leef/ | measurement code in Python, run after the benches |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| tests/ | pytest tests of the measurement code |
-| doc/ | design review table, design failures and notes |
+| tests/ | pytest tests |
+| doc/ | design review, design failures, drift of f0 and the cases outside the locked rows |
