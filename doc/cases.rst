@@ -4,8 +4,10 @@ Cases outside the locked rows
 Some cases from the plan review reach no locked row, and some checks of the benches themselves
 are worth keeping. Each is a bench of ``bench/cases/cases.toml`` with a make target, run at one
 corner (``CORNER=typical`` by default), and its result is written here, failures too. Every run
-below is ``signoff sim bench/cases/cases.toml BENCH --corner typical`` on commit 0026915, except
-wake_f0_q4, which ran on commit 9c47329 after its input was scaled to the code in use.
+below is ``signoff sim bench/cases/cases.toml BENCH --corner typical``. The five benches of
+``make cases`` ran on commit 407eb5f, with the 0.5 pF Y-shift bypass. start_a, start_b,
+power_blocks and drift_parts ran on commit 0026915. They read the operating point only, and the
+one change to the cells since, the bypass capacitor, carries no DC current.
 
 .. list-table::
    :header-rows: 1
@@ -23,26 +25,34 @@ wake_f0_q4, which ran on commit 9c47329 after its input was scaled to the code i
    * - q_fsel0 (``make cases``)
      - Q at Ib1/Ia1 = 1 and 4 with fsel = 0 (Io = Iptat/6), so that Rz, the resistor in series with
        C2, is checked at the lowest code
-     - Q = 1.043 (4.3 % high) and Q = 4.113 (2.8 % high)
+     - Q = 1.065 (6.5 % high) and Q = 4.449 (11.2 % high). On commit 0026915, with the 1 pF
+       bypass, they were 1.043 and 4.113.
    * - q_fsel15 (``make cases``)
      - the same at fsel = 15 (Io = 2.67 Iptat)
-     - Q = 0.951 (4.9 % low) and Q = 4.049 (1.2 % high)
+     - Q = 0.990 (1.0 % low) and Q = 4.586 (14.6 % high). On commit 0026915 they were 0.951
+       and 4.049.
    * - overload (``make cases``)
      - an input of 4 Io1 held while en goes 1, 0, 1, then the LP settling after the second edge
-     - LP settles within 2 % 1.03 us after the second edge; the input pin stays at vgnd through
-       the power-down (largest input current 0.18 nA beyond the held 6.3 uA)
+     - LP settles within 2 % 0.86 us after the second edge. The input pin stays at vgnd through
+       the power-down: the largest input current is 0.18 nA beyond the held 6.3 uA
    * - wake_q4_g4 (``make cases``)
      - wake at qsel = 3 and gsel = 3, DC input of +0.25 Io1 and then -0.25 Io1
      - failed: for the input polarity that drives LP negative (about -1.6 uA, which is Io1), LP does
-       not settle and swings between -1.95 and +0.40 uA until the input reverses. At gain 4 this
-       input puts ix2 at Io, the rest current of CCCII2's npn line, so the line cuts off. The other
-       polarity settles near +2.05 uA and then swings again after the input reversal.
+       not settle: it swings between -3.40 and +0.51 uA from 1.5 to 3 us and between -2.15 and
+       +0.51 uA from 3 us until the input reverses at 4 us. At gain 4 this input puts ix2 at Io,
+       the rest current of CCCII2's npn line, so the line cuts off. The other polarity settles at
+       +2.05 uA by 3 us and then swings again after the input reversal, down to -13.2 uA. On commit
+       0026915 the swing before the reversal was -1.95 to +0.40 uA.
    * - wake_f0_q4 (``make cases``)
      - wake at fsel = 0 and qsel = 3, the slowest setting, DC input of 0.25 Io1 at that code
        (67 nA), against the release by bias-ready
-     - failed: after the wake LP swings by about 1 uA, fifteen times the expected -67 nA, in both
-       polarities until the input reverses with its 1 ns edge at 12 us; after that edge LP settles
-       near 86 nA and -42 nA. The large swing after the enable edge is not understood yet.
+     - failed: after the enable edge LP follows the same path in both polarities up to 1.5 us,
+       between -0.88 and +1.06 uA, then falls to -7.5 uA between 1.5 and 3 us. From 3 us until the
+       input reverses with its 1 ns edge at 12 us it still swings, between -0.62 and +0.39 uA for
+       one polarity and between -0.22 and +0.44 uA for the other, against an expected 67 nA. After
+       that edge LP ends at 87 nA and -42 nA. The swing does not depend on the input, so it comes
+       from the wake itself. Its cause is not understood yet. On commit 9c47329, with the 1 pF
+       bypass, the swing was about 1 uA.
    * - power_blocks (``make power_blocks``)
      - supply current of each block of the running filter at the 10 MHz setting, from a copy of the
        core in the deck with one vdd net a block
