@@ -27,7 +27,10 @@ xha hpa vga vdl 0 leef_tb_load
 
 * en is low at t = 0, so the operating point is the power-down state
 .include $ROOT/bench/start_off.spice
-.option method=gear
+* The power-down point solves with the sparse solver by gmin stepping straight away; the plain
+* first iteration and KLU both leave it unsolved at typical (Design failures, section Power-down
+* operating point of the wake deck at typical).
+.option method=gear sparse noopiter
 .csparam wake_stop = {wake_stop}
 .csparam cycle_stop = {cycle_stop}
 
