@@ -29,6 +29,10 @@ cbp_tie bpa lh 1e-18
 vhp hpa lh 0
 
 .include $ROOT/bench/start.spice
+* Sparse solver, gmin stepping straight away: with KLU this deck found no operating point at
+* typical, and with the plain first iteration none at fast_cold (Design failures, section
+* Operating point at fast_cold).
+.option sparse noopiter
 
 .control
 set num_threads=1

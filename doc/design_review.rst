@@ -166,7 +166,10 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
        on the conveyor gate lines). The gmin and shunt options and the copied guesses are gone.
        ``bench/start.spice`` writes starts by rule: latch nodes at the levels their pins set, the PTAT
        base at one VBE, vref and vgnd at one VBE plus seven PTAT drops of VT ln 8, the capacitor nodes at vgnd. No deck runs an
-       ``op`` before its ``ac`` or ``tran``.
+       ``op`` before its ``ac`` or ``tran``. The decks run on KLU, which found the running points
+       at fast_cold, -40 C that the sparse solver lost on the drawn CCCII1; the response and wake
+       decks select the sparse solver with gmin stepping straight away (Design failures, section
+       Operating point at fast_cold). These are solver settings; no shunt or gmin option is set.
      - no note "an operating point converged only by ngspice's transient fallback" in the whole run;
        every running deck prints vgnd_v; ``make start`` solves the running state from a second rule
        set (``bench/cases/start_b.spice``), results in Cases outside the locked rows

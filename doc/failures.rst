@@ -893,17 +893,50 @@ Operating point at fast_cold
    ngspice's transient fallback. The same headroom run fails on commits 3f6cb51, 86f1ec1, c1bad73
    and d39c773 (``signoff sim signoff/leef.toml headroom --corner fast_cold`` on each), while the
    drift deck at fast_cold solved on commit 86216d0, before the floorplan of commit 63a3cce and the
-   fold holds of CCCII2 and CCCII3 were merged. Dynamic and true gmin stepping and source stepping
-   all fail, as they do at the crossing ss, 3.0 V and 85 C, where a 1 pS shunt on every node
-   (``rshunt=1e12``) solved at once and moved only the idle start-up node wp of leef_ptat. The
-   mismatch samples that fail (Mismatch of Q) point to the same cause, the small fold margin of the
-   X stages, which leaves DC iteration several states near each other. Not fixed: the rows that run
-   at fast_cold stand in ``signoff/pending`` with their figures at the other corners. The shunt is
-   not used, because the design review's repair of the first circuit removed it so that every node
-   has a real DC path, and bringing it back needs that question settled first.
+   fold holds of CCCII2 and CCCII3 were merged.
+
+   Hand runs of the operating point of that headroom deck (its run folder, ``op`` only, one
+   thread) on commit f130502 showed no circuit fault. The deck solves by dynamic gmin stepping when
+   the schematic of CCCII1 stands in for the extracted netlist, and also when the ten dummy devices
+   of the extracted netlist (all terminals on one rail) are left out, but not when only the vdd or
+   only the vss dummies are, nor when their drain and source areas are set to those of a unit. Every
+   failed solve ends with NaN on every node and names xptat.xq1 in the transient fallback. Starts on
+   every node at the converged values (a diagnosis only, not kept) fail in the same way, so the
+   starts are not the cause. A 1 pS shunt on every node (``rshunt=1e12``), which solved the crossing
+   ss, 3.0 V and 85 C, fails here as well. The options that solved it were ``pivtol=1e-18`` and
+   ``klu``; ``itl1`` up to 2000, ``gminsteps`` and ``srcsteps`` of 50 to 200, ``pivrel=1e-2`` and
+   ``method=gear`` did not.
+
+   Fix: the sign-off decks run on KLU (``[spice] options`` of ``signoff/leef.toml``). Hand runs of
+   the operating point on KLU solved drift, thd, headroom, vgnd and quality at Q = 1 at fast_cold,
+   and quality at Q = 1 and Q = 4, response and vgnd at slow_hot and slow_cold. The whole
+   ``signoff run signoff/leef.toml`` on commit 91cd578 then met f0_drift, lp_thd, vce_max and
+   vgnd_stability at all four corners, and the bias fault io_dac_fixed_current was caught.
+
+   What is left. The quality deck at Q = 4 finds no operating point at fast_cold and -40 C on
+   either solver, with ``noopiter``, ``itl1=300`` or 500, ``gminfactor`` of 1.5 or 2, ``gminsteps=20``
+   or source stepping alone. The state exists: a 12 us gear transient of the same deck from the
+   Q = 1 point, with the q code switched to 3 at 1 us, settles with vgnd at 1.03897 V, v1 steady
+   within 0.1 mV from 11 us, and 66.4 uA from the supply against 76.4 uA at Q = 1. Starts on every
+   node at the end values of that transient (a diagnosis only) fail too. So q_error_1 and q_error_4
+   have no value at fast_cold. The response deck, whose three solves had solved on the sparse
+   solver at typical, found none there on KLU (run of commit 91cd578), and none at fast_cold on the
+   sparse solver with its plain first iteration. On the sparse solver with ``noopiter`` (gmin
+   stepping straight away) all three solves ran at all four corners in hand runs, so the response
+   deck selects that (``.option sparse noopiter`` in ``bench/response.sp``).
+
+   Mismatch samples of the quality deck, typical, Q = 1 and Q = 4 solves: on the sparse solver
+   samples 2, 5, 8 and 10 failed (run of .ci/run on commit 59319a6); on KLU samples 1 to 4 fail at
+   Q = 4 and 9 and 10 at both codes (commit 91cd578); on the sparse solver with ``noopiter`` samples
+   5, 7 and 8 fail at Q = 4 (hand runs of the operating point). No option set solves every sample,
+   so the quality deck stays on the configuration's KLU and the mismatch rows stay open.
 
 Power-down operating point of the wake deck at typical
-   The same run found no power-down operating point for the wake deck at typical, which had solved
-   on commit d39c773 before the fold ties of CCCII2 went from 4 um to 1 um (Fold ties of CCCII2
-   against Q). The wake at the other three corners was met. Not fixed: the wake rows stand in
-   ``signoff/pending``.
+   The run of commit 59319a6 found no power-down operating point for the wake deck at typical,
+   which had solved on commit d39c773 before the fold ties of CCCII2 went from 4 um to 1 um (Fold
+   ties of CCCII2 against Q). It fails the same way on KLU and with ``pivtol=1e-18``, and every
+   failed solve ends with NaN on every node. Without the plain first iteration (``noopiter``) the
+   sparse solver finds it by true gmin stepping, and on KLU it does not. Fix: the wake deck selects
+   ``.option sparse noopiter``; hand runs of its power-down point then solved at all four corners,
+   and the whole ``signoff run signoff/leef.toml`` on commit 91cd578 met wake_settle (0.77 to
+   1.09 us) and vce_enable_edges (1.048 to 1.074 V) at all four corners.
