@@ -49,11 +49,12 @@ xc vdd vddd en_c_in f0 f1 f2 f3 f0b f1b f2b f3b imc leef_channel
 
 .control
 set num_threads=1
-* At most 5 ns a step. With 50 ns steps the supply edge after the dip (1.0 to 3.3 V in 0.5 us)
+* At most 2 ns a step. With 50 ns steps the supply edge after the dip (1.0 to 3.3 V in 0.5 us)
 * took ten steps, and at -40 C gear accepted a point from which no step converged. With 10 ns
 * steps the same happened at fast_cold, -40 C, on the 1 ns switch of the third enable's level
-* shifter, which kicks the shared fsel lines.
-tran 0.1u 86u 0 5n uic
+* shifter, which kicks the shared fsel lines. With 5 ns steps on the drawn CCCII1 the run stopped
+* again at fast_cold, -40 C, at the third enable edge; 2 ns steps pass it.
+tran 0.1u 86u 0 2n uic
 
 meas tran ia find i(v.xa.vmeas) at=58u
 meas tran ib find i(v.xb.vmeas) at=58u

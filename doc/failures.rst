@@ -720,6 +720,13 @@ Start-up bench at fast_cold, -40 C
    gives 1.3846 uA in every case (``signoff sim signoff/leef.toml startup --corner fast_cold --at
    temp=-40``, 167 s on one thread).
 
+   The whole runs on commits 59319a6 and 91cd578, with the drawn CCCII1, stopped in the same way at
+   fast_cold and -40 C, at 60.0 us, as the third enable rose, naming the PTAT npn of that channel.
+   A hand run of that deck with the sparse solver and 5 ns steps stopped at the same point; with KLU
+   and steps of at most 2 ns it ran to the end and gave 1.3846 uA in every case (about 8 minutes
+   on one thread beside other runs). Fix: steps of at most 2 ns, with the stimulus and the check
+   unchanged.
+
 Mismatch samples of the quality bench
    Three of ten samples gave no Q in the first circuit. The Q = 4 sweep altered the qsel pins while
    the latch starts stayed at the Q = 1 code. A rebuild with ``alterparam qsel = 3`` and ``reset``
