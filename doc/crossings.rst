@@ -60,11 +60,13 @@ ran at ss, 3.0 V and 85 C, and the standby bench ran every crossing at 85 C.
 Results
 -------
 
-All figures come from one ``make crossings`` on a clone of commit 3f6cb51, with the drawn CCCII1
-extracted (log of the run kept outside the repository). Limits are those of the sign-off rows.
-The design changed after that run (the release on a Y-shift replica and the Io boost of the wake,
-the emitter leads of CCCII3 and the fold ties of CCCII2), and the crossings have not been run again
-on it.
+All figures come from one ``make crossings`` in the working tree of commit 738164d (the decks on
+KLU, the response and wake decks on the sparse solver with ``noopiter``), with the drawn CCCII1
+extracted (log of the run kept outside the repository). The start-up deck of that run still took
+steps of 5 ns; commit 3599458 then took it to 2 ns for the sign-off corner fast_cold, and the
+crossings were not run again on that change. Limits are those of the sign-off rows. The earlier
+run on commit 3f6cb51, before the wake release, the CCCII3 leads, the fold ties of CCCII2 and the
+solver change, is given in brackets where it differs.
 
 .. list-table::
    :header-rows: 1
@@ -85,67 +87,68 @@ on it.
      - 1.055 V
      - 1.034 V
    * - quality (q_error_1, 12 %)
-     - no operating point at Q = 4
-     - 8.58 %
-     - **13.7 %**
-     - 6.59 %
+     - 5.70 % (no operating point at Q = 4)
+     - 2.90 % (8.58 %)
+     - 8.17 % (**13.7 %**)
+     - 0.99 % (6.59 %)
    * - quality (q_error_4, 25 %)
-     - no operating point at Q = 4
-     - 24.2 %
-     - **43.2 %**
-     - 19.2 %
+     - **28.4 %** (no operating point at Q = 4)
+     - 17.9 % (24.2 %)
+     - **34.7 %** (**43.2 %**)
+     - 13.6 % (19.2 %)
    * - vgnd (vgnd_stability, 45 deg)
-     - 93.0 deg
-     - 92.8 deg
-     - 92.4 deg
+     - 93.1 deg (93.0 deg)
+     - 92.9 deg (92.8 deg)
+     - 92.5 deg (92.4 deg)
      - 93.4 deg
    * - standby at 85 C (standby_current, 100 nA)
-     - 0.24 nA
-     - 3.05 nA
-     - 0.26 nA
-     - 3.78 nA
+     - 0.25 nA (0.24 nA)
+     - 3.12 nA (3.05 nA)
+     - 0.27 nA (0.26 nA)
+     - 3.86 nA (3.78 nA)
    * - startup, least Iptat at -40 and 85 C (startup, 0.6 uA)
      - 1.24 uA
      - 1.25 uA
      - 1.38 uA
      - 1.13 uA
    * - wake, both input polarities (wake_settle, 1.5 us)
-     - 1.34 and **1.52 us**
-     - 0.64 and 0.74 us
-     - 0.85 and 0.89 us
-     - 0.81 and 0.90 us
+     - 0.95 and 1.00 us (1.34 and **1.52 us**)
+     - 0.75 and 0.75 us (0.64 and 0.74 us)
+     - 0.75 and 0.76 us (0.85 and 0.89 us)
+     - no power-down operating point (0.81 and 0.90 us)
    * - wake, peak Vce through en 1, 0, 1 (vce_enable_edges, 1.2 V)
-     - 1.184 V
-     - 1.060 V
-     - 1.105 V
-     - 1.191 V
+     - 1.062 V (1.184 V)
+     - 1.044 V (1.060 V)
+     - 1.063 V (1.105 V)
+     - no power-down operating point (1.191 V)
 
-The signal-ground loop, the standby current and the start-up hold at every crossing with wide margins.
-The peak Vce at the enable edges passes at all four, but ff_passives_wcs leaves only 9 mV.
+The signal-ground loop, the standby current and the start-up hold at every crossing with wide
+margins. A figure with no bracket beside it was the same in both runs to the digits shown. The
+least start-up current is read over both temperatures of each crossing.
 
 What the crossings found
 ------------------------
 
 Operating point at ss, 3.0 V and hot or cold with typical passives
-   The headroom deck at ss, 3.0 V and 85 C finds no operating point. Dynamic and true gmin stepping
-   and source stepping all fail, and ngspice's transient fallback fails too. A 1 pS shunt on every
-   node (``rshunt=1e12``) solves it at once, and a comparison with a 0.1 pS shunt moves only the
-   node wp of the PTAT start-up chain, which sits between two devices that are both off while the
-   filter runs. A start for wp by rule did not help. At ss_cold the quality deck solves Q = 1 and
-   loses the Q = 4 point. With the Q = 4 run read again at qsel = 3 (the deck now does this, so
-   that the latch starts agree with the pins) the older drawing of CCCII1 solved there, while the
-   drawing of commit 3f6cb51 still did not. These are failures of DC iteration that the fold
-   margin of the X stages makes likely (Design failures, section Mismatch of Q), and they are
-   listed in ``signoff/pending`` under crossings.
+   The headroom deck at ss, 3.0 V and 85 C finds no operating point, on the sparse solver in the
+   run of commit 3f6cb51 and on KLU in the run of commit 738164d. In the older run dynamic and true
+   gmin stepping and source stepping all failed, and a 1 pS shunt on every node (``rshunt=1e12``)
+   solved it; at fast_cold the same shunt did not (Design failures, section Operating point at
+   fast_cold), and the shunt is not used. At ss_cold the quality deck now solves at Q = 4 on KLU,
+   and its Q error there, 28.4 %, misses the row. Both stay listed in ``signoff/pending`` under
+   crossings.
 
 Q with slow transistors and fast passives
-   At ss_passives_bcs Q is 13.7 % high at Q = 1 and 43.2 % high at Q = 4. Fast passives give a
-   lower Rx and C, so f0 rises and every fixed lag of the conveyors counts for more, while the
-   slow HBT and MOS make those lags longer. The drawn CCCII1 already costs 4 and 10 points of Q
-   error at typical against its schematic (Layout of CCCII1), and this crossing adds to it. It is
-   not mended and stays listed in ``signoff/pending``.
+   At ss_passives_bcs Q is 8.17 % high at Q = 1 and 34.7 % high at Q = 4 (13.7 % and 43.2 % on
+   commit 3f6cb51). Fast passives give a lower Rx and C, so f0 rises and every fixed lag of the
+   conveyors counts for more, while the slow HBT and MOS make those lags longer. The drawn CCCII1
+   already costs 4 and 10 points of Q error at typical against its schematic (Layout of CCCII1),
+   and this crossing adds to it. It is not mended and stays listed in ``signoff/pending``.
 
-Wake at ss_cold
-   The wake settles in 1.52 us at ss_cold, just over the row, for the reason found at slow_cold:
-   bias-ready releases C1 and C2 before the Y shift of the damping stage of CCCII1 has reached its
-   level (Design failures, section Conveyors). It stays listed with the wake row.
+Wake
+   The wake at ss_cold, 1.52 us on commit 3f6cb51, settles in 0.95 to 1.00 us since bias-ready
+   waits for the Y-shift replica of CCCII2 and the Io lines are boosted (Design failures, section
+   Conveyors). At ff_passives_wcs the wake deck finds no power-down operating point on the sparse
+   solver with ``noopiter``, which is the setting that solved it at the four sign-off corners
+   (Design failures, section Power-down operating point of the wake deck at typical). It stays
+   listed in ``signoff/pending`` under crossings.
