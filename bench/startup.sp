@@ -52,8 +52,8 @@ set num_threads=1
 * At most 2 ns a step. With 50 ns steps the supply edge after the dip (1.0 to 3.3 V in 0.5 us)
 * took ten steps, and at -40 C gear accepted a point from which no step converged. With 10 ns
 * steps the same happened at fast_cold, -40 C, on the 1 ns switch of the third enable's level
-* shifter, which kicks the shared fsel lines. With 5 ns steps on the drawn CCCII1 the run stopped
-* again at fast_cold, -40 C, at the third enable edge; 2 ns steps pass it.
+* shifter, which kicks the shared fsel lines. With 5 ns steps the whole runs of later commits
+* stopped again at fast_cold, -40 C, at the third enable edge; 2 ns steps pass it.
 tran 0.1u 86u 0 2n uic
 
 meas tran ia find i(v.xa.vmeas) at=58u

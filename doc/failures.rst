@@ -720,8 +720,9 @@ Start-up bench at fast_cold, -40 C
    gives 1.3846 uA in every case (``signoff sim signoff/leef.toml startup --corner fast_cold --at
    temp=-40``, 167 s on one thread).
 
-   The whole runs on commits 59319a6 and 91cd578, with the drawn CCCII1, stopped in the same way at
-   fast_cold and -40 C, at 60.0 us, as the third enable rose, naming the PTAT npn of that channel.
+   The whole run on commit 91cd578 stopped in the same way at fast_cold and -40 C, at 60.0 us, as
+   the third enable rose, naming the PTAT npn of that channel; the run of .ci/run on commit 59319a6
+   had also stopped at fast_cold and -40 C, after 1.38 uA before and during the ramp.
    A hand run of that deck with the sparse solver and 5 ns steps stopped at the same point; with KLU
    and steps of at most 2 ns it ran to the end and gave 1.3846 uA in every case (about 8 minutes
    on one thread beside other runs). Fix: steps of at most 2 ns, with the stimulus and the check
