@@ -27,10 +27,11 @@ xha hpa vga vdl 0 leef_tb_load
 
 * en is low at t = 0, so the operating point is the power-down state
 .include $ROOT/bench/start_off.spice
-* The power-down point solves with the sparse solver by gmin stepping straight away; the plain
-* first iteration and KLU both leave it unsolved at typical (Design failures, section Power-down
-* operating point of the wake deck at typical).
-.option method=gear sparse noopiter
+* The power-down point solves on the sparse solver with its plain first iteration. KLU leaves it
+* unsolved at typical, and so does gmin stepping straight away (noopiter) since the PTAT core went
+* to 4:32 (Design failures, sections Power-down operating point of the wake deck at typical and
+* Low-pass THD over mismatch samples).
+.option method=gear sparse
 .csparam wake_stop = {wake_stop}
 .csparam cycle_stop = {cycle_stop}
 

@@ -3,16 +3,45 @@
 * of its cascode, w=0.3u l=1.2u for each D
 .subckt leef_ptat vdd vss en enb pgate pcasc
 
-* core, npn 1:8
-xq1 base base vss vss npn13G2 Nx=1 selft=0
-xq8a colb base emb vss npn13G2 Nx=1 selft=0
-xq8b colb base emb vss npn13G2 Nx=1 selft=0
-xq8c colb base emb vss npn13G2 Nx=1 selft=0
-xq8d colb base emb vss npn13G2 Nx=1 selft=0
-xq8e colb base emb vss npn13G2 Nx=1 selft=0
-xq8f colb base emb vss npn13G2 Nx=1 selft=0
-xq8g colb base emb vss npn13G2 Nx=1 selft=0
-xq8h colb base emb vss npn13G2 Nx=1 selft=0
+* core, npn 4:32, four unit devices against thirty-two: the kit draws every npn13G2 with a 10 %
+* area sigma, so a single reference device put about 5 % sigma on Iptat and on every Io with it;
+* four a side bring it to about 2.5 % at the same ratio of 8 and the same Iptat
+xq1a base base vss vss npn13G2 Nx=1 selft=0
+xq1b base base vss vss npn13G2 Nx=1 selft=0
+xq1c base base vss vss npn13G2 Nx=1 selft=0
+xq1d base base vss vss npn13G2 Nx=1 selft=0
+xq8_1 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_2 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_3 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_4 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_5 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_6 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_7 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_8 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_9 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_10 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_11 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_12 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_13 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_14 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_15 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_16 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_17 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_18 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_19 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_20 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_21 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_22 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_23 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_24 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_25 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_26 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_27 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_28 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_29 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_30 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_31 colb base emb vss npn13G2 Nx=1 selft=0
+xq8_32 colb base emb vss npn13G2 Nx=1 selft=0
 * 1u wide: 133 squares, about 34 kOhm
 xr emb vss vss rppd w=1u l=133u
 

@@ -85,8 +85,11 @@ part.
      - serious
      - Q rests on MOS ratios: each -k1 ix1 copy is an X stage of its own biased at Io/(qsel + 1)
        from a PMOS divider, and every Rx rests on its NMOS X sink. The +ix2 copy into C1 still rests
-       on one npn pair.
-     - rows q_error_1_mismatch and q_error_4_mismatch
+       on one npn pair. The PTAT core is 4:32, four reference devices against thirty-two, since
+       its single reference device of 1:8 set about 5 % sigma on every Io and, with the rest of
+       CCCII2's X stage, left a THD sample at -34.8 dBc (Design failures, Low-pass THD over
+       mismatch samples).
+     - rows q_error_1_mismatch, q_error_4_mismatch and lp_thd_mismatch
    * - R12
      - The top code gave 19.5 MHz, and untrimmed f0 spreads by -17 to +23 %.
      - minor
@@ -167,9 +170,10 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
        ``bench/start.spice`` writes starts by rule: latch nodes at the levels their pins set, the PTAT
        base at one VBE, vref and vgnd at one VBE plus seven PTAT drops of VT ln 8, the capacitor nodes at vgnd. No deck runs an
        ``op`` before its ``ac`` or ``tran``. The decks run on KLU, which found the running points
-       at fast_cold, -40 C that the sparse solver lost on the drawn CCCII1; the response and wake
-       decks select the sparse solver with gmin stepping straight away (Design failures, section
-       Operating point at fast_cold). These are solver settings; no shunt or gmin option is set.
+       at fast_cold, -40 C that the sparse solver lost on the drawn CCCII1; the response and standby
+       decks select the sparse solver with gmin stepping straight away and the wake deck the sparse
+       solver with its plain first iteration (Design failures, sections Operating point at
+       fast_cold and Low-pass THD over mismatch samples). These are solver settings; no shunt or gmin option is set.
      - no note "an operating point converged only by ngspice's transient fallback" in the whole run;
        every running deck prints vgnd_v; ``make start`` solves the running state from a second rule
        set (``bench/cases/start_b.spice``), results in Cases outside the locked rows

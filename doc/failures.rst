@@ -671,6 +671,103 @@ What the rows need
    from the push pair of xqv2 through MOS copies selected by qsel, which leaves k1 on MOS ratios
    at the cost of a mirror lag. Neither has been tried.
 
+Low-pass THD over mismatch samples
+----------------------------------
+
+Cause
+   The run of .ci/run on commit 3505852 missed lp_thd_mismatch with -34.82 dBc at sample 5; the
+   other samples gave -35.6 (1), -37.2 (2), -40.2 (3) and -42.2 dBc (4), and the nominal run
+   -41.0 dBc. The figures below come from hand runs of copies of those sample decks (typical, one
+   thread) with 0 V sources put in series with the devices named. In every run the second
+   harmonic dominates: in sample 5 H2 is -34.9 dBc and H3 -53.7 dBc. H2 stands at the same level
+   in the current of CCCII2's LP pair (-34.8 dBc) and in the copy of ix2 into C1 (xqo1, -35.1 dBc),
+   while CCCII3's copy of the input into C1 (xqa0) carries -57.0 dBc (nominal: -41.6 and
+   -60.6 dBc). So the distortion is made inside the integrator loop, not in the output stage or
+   the input conveyor.
+
+   It follows the rest current of CCCII2's X stage xqm, which sets Rx2:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Rest of xqm (uA)
+        - Io1 (uA)
+        - LP THD (dBc)
+      * - nominal
+        - 3.13
+        - 1.60
+        - -41.0
+      * - sample 1
+        - 2.14
+        - 1.59
+        - -35.6
+      * - sample 2
+        - 2.14
+        - 1.59
+        - -37.2
+      * - sample 3
+        - 4.02
+        - 1.75
+        - -40.2
+      * - sample 4
+        - 4.20
+        - 1.65
+        - -42.2
+      * - sample 5
+        - 2.06
+        - 1.39
+        - -34.9
+
+   The X stage turns v2 into ix2 = Ir (exp(u) - 1), u = (v2 - vgnd)/VT, with Ir its rest. The loop
+   holds ix2 close to the input, so v2 carries a second harmonic of about m/2 of its swing, where
+   m is the peak of ix2 over Ir. The current of C2, ix1 (BP), carries it, and the damping copy
+   k1 ix1 puts it back on C1, where the loop leaves it in ix2 and at the LP pin. We take this path
+   from the phase of H2, about 90 degrees from the fundamental; no run separates it. The rest of
+   xqm is 2 Io2 less the DC current that the balance of C1 leaves to ix2 (Mismatch of Q, Spread of
+   Q over the samples), the sum of the unit mismatches of folds, sinks and copies on v1, which in
+   samples 1, 2 and 5 takes 0.6 to 1.1 uA from it. Sample 5 adds a PTAT current 13 % low (Io1,
+   Io2 and Io3 at 1.39, 1.43 and 1.40 uA against 1.60 uA), set by the single reference device of
+   the 1:8 PTAT core, while the bench's input stays at 0.25 of the nominal Io1: m rises and f0
+   falls towards the test tone.
+
+Attempts
+   Each attempt was run with ``signoff sim signoff/leef.toml thd --corner typical --samples 5`` and
+   ``quality --corner typical`` on the tree of commit 3505852 with the change.
+
+   1. The NMOS units of the Io lines of CCCII2 and CCCII3 and the X3 sinks of CCCII3 at 2 um by
+      4 um, four times the gate area at the same W/L, which keeps the draws. lp_thd_mismatch met,
+      -36.6 dBc at sample 5, but q_error_4 at typical rose from 23.0 % to 26.7 %: the sinks of
+      CCCII2's stages, still 1 um by 2 um, no longer match the diode of 2 um by 4 um, and that
+      ratio error moves the rest of xqm.
+   2. Every NMOS unit on the nb line of CCCII3 at 2 um by 4 um. CCCII2 could not follow, since its
+      X stage is the leef_xstage of the drawn CCCII1, whose extraction no longer matched the
+      schematic. lp_thd_mismatch met, -36.1 dBc at sample 5, but on KLU the Q = 4 solve of the
+      quality deck found no operating point at typical and at fast_cold, and a hand run on the
+      sparse solver with ``noopiter`` gave a Q4 error of 25.5 % at typical, over the 25 % row.
+   3. The PTAT core as 4:32, four reference devices against thirty-two, which takes the sigma of
+      Iptat from about 5 % to about 2.5 % at the same Iptat. The added devices change the order of
+      the random draws, so the samples are new ones. lp_thd_mismatch met, -38.5 dBc worst over the
+      five samples (sigma 1.7 dB against 3.1 dB as built), and Q at typical did not move (4.34 %
+      and 23.0 %). A 2:16 core lost the operating point of sample 2 of the thd deck.
+
+   Fix: attempt 3. Two decks lost their power-down point with it: the standby deck at fast_cold,
+   85 C on KLU, which then solves on the sparse solver with gmin stepping straight away
+   (``noopiter``), as the wake deck did; and the wake deck at typical with ``noopiter``, which then
+   solves on the sparse solver with its plain first iteration, at all four corners and for both
+   input polarities (hand runs of its operating point). ``signoff run signoff/leef.toml`` on the
+   tree of commit 3505852 with the 4:32 core and the standby deck on ``noopiter`` met every row
+   that it met as built except the wake rows at typical, which had no power-down point, and met
+   lp_thd_mismatch at -38.5 dBc. The quality deck's mismatch samples are new draws as well: 7 of
+   10 find no operating point at Q = 4, and the Q = 1 points that solved leave five samples
+   outside 12 %. With the wake deck on the plain first iteration, ``signoff sim signoff/leef.toml
+   wake --corner`` at each corner met wake_settle (0.80 to 1.06 us) and vce_enable_edges (1.048 to
+   1.074 V).
+
+   What the row still rests on: the rest of xqm moves with the DC balance of C1 as before, so the
+   THD of a sample still follows the unit mismatch of the conveyors, and a smaller spread of those
+   DC currents (attempts 1 and 2) is what would add margin.
+
 Benches
 -------
 
@@ -921,13 +1018,14 @@ Operating point at fast_cold
    ``signoff run signoff/leef.toml`` on commit 91cd578 then met f0_drift, lp_thd, vce_max and
    vgnd_stability at all four corners, and the bias fault io_dac_fixed_current was caught.
 
-   What is left. The quality deck at Q = 4 finds no operating point at fast_cold and -40 C on
-   either solver, with ``noopiter``, ``itl1=300`` or 500, ``gminfactor`` of 1.5 or 2, ``gminsteps=20``
-   or source stepping alone. The state exists: a 12 us gear transient of the same deck from the
-   Q = 1 point, with the q code switched to 3 at 1 us, settles with vgnd at 1.03897 V, v1 steady
-   within 0.1 mV from 11 us, and 66.4 uA from the supply against 76.4 uA at Q = 1. Starts on every
-   node at the end values of that transient (a diagnosis only) fail too. So q_error_1 and q_error_4
-   have no value at fast_cold. The response deck, whose three solves had solved on the sparse
+   What is left. The quality deck at Q = 4 finds no operating point at fast_cold and -40 C. Three
+   attempts were recorded, each a hand run of that solve: (1) KLU, which solved every other deck
+   there; (2) on KLU and on the sparse solver, ``noopiter``, ``itl1=300`` or 500, ``gminfactor`` of
+   1.5 or 2, ``gminsteps=20`` or source stepping alone; (3) starts on every node at the end values
+   of a transient that reaches the state (a diagnosis only). All failed. The state exists: a 12 us
+   gear transient of the same deck from the Q = 1 point, with the q code switched to 3 at 1 us,
+   settles with vgnd at 1.03897 V, v1 steady within 0.1 mV from 11 us, and 66.4 uA from the
+   supply against 76.4 uA at Q = 1. So q_error_1 and q_error_4 have no value at fast_cold. The response deck, whose three solves had solved on the sparse
    solver at typical, found none there on KLU (run of commit 91cd578), and none at fast_cold on the
    sparse solver with its plain first iteration. On the sparse solver with ``noopiter`` (gmin
    stepping straight away) all three solves ran at all four corners in hand runs, so the response
@@ -947,4 +1045,6 @@ Power-down operating point of the wake deck at typical
    sparse solver finds it by true gmin stepping, and on KLU it does not. Fix: the wake deck selects
    ``.option sparse noopiter``; hand runs of its power-down point then solved at all four corners,
    and the whole ``signoff run signoff/leef.toml`` on commit 91cd578 met wake_settle (0.77 to
-   1.09 us) and vce_enable_edges (1.048 to 1.074 V) at all four corners.
+   1.09 us) and vce_enable_edges (1.048 to 1.074 V) at all four corners. With the PTAT core at
+   4:32 the point was lost again at typical with ``noopiter`` and solves with the plain first
+   iteration, which the deck now takes (Low-pass THD over mismatch samples).
