@@ -20,8 +20,9 @@ one change to the cells since, the bypass capacitor, carries no DC current.
      - the running operating point solved from ``bench/start.spice`` and again from a second,
        different rule set (``bench/cases/start_b.spice``: VBE 0.85 V, vref and vgnd at vdd/3,
        v1 and v2 0.1 V either side of it, bias-ready left to the circuit)
-     - the largest difference over every node is 7.4e-7 mV (at the PTAT cell's wp node), so the
-       running state does not depend on the starts; both runs give vgnd = 1.0423 V
+     - on commit 42ca512 (PTAT core 4:32) the largest difference over every node is 2.2e-6 mV (at
+       the internal collector of CCCII2's LP pair), so the running state does not depend on the
+       starts; both runs give vgnd = 1.0419 V. Before, with the 1:8 core, 7.4e-7 mV and 1.0423 V.
    * - q_fsel0 (``make cases``)
      - Q at Ib1/Ia1 = 1 and 4 with fsel = 0 (Io = Iptat/6), so that Rz, the resistor in series with
        C2, is checked at the lowest code
