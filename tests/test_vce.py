@@ -51,7 +51,8 @@ def test_generated_list_covers_every_npn_of_the_cells():
     devices = netlist.npn_devices(netlist.read_subcircuits())
     listed = netlist.read_control_lines(ROOT / "bench" / "wake_vce.spice")
     assert {path for path, _, _ in devices} == set(listed)
-    assert len(devices) == 61
+    # 88 npn13G2 under the filter instance of the wake deck, 36 of them in the 4:32 PTAT core
+    assert len(devices) == 88
 
 
 def test_listing_gives_the_filter_devices_and_their_nets(tmp_path):
