@@ -762,7 +762,9 @@ Attempts
    10 find no operating point at Q = 4, and the Q = 1 points that solved leave five samples
    outside 12 %. With the wake deck on the plain first iteration, ``signoff sim signoff/leef.toml
    wake --corner`` at each corner met wake_settle (0.80 to 1.06 us) and vce_enable_edges (1.048 to
-   1.074 V).
+   1.074 V). The run of .ci/run on commit f8143af, with both deck settings, met every row that
+   the run on commit 3505852 met, and lp_thd_mismatch at -38.5 dBc worst (-38.5 to -42.1 dBc over
+   the five samples), in 1390 s.
 
    What the row still rests on: the rest of xqm moves with the DC balance of C1 as before, so the
    THD of a sample still follows the unit mismatch of the conveyors, and a smaller spread of those

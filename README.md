@@ -45,43 +45,46 @@ of MOS bias units chosen by the pins. The cell is `leef_xstage`.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit d4b89ab with an empty HOME: the whole sign-off
-(`signoff run signoff/leef.toml`), which with the rest of CI took 1512 s on eight cores, at the four
+From `.ci/run` on a clean clone of commit f8143af with an empty HOME: the whole sign-off
+(`signoff run signoff/leef.toml`), which with the rest of CI took 1390 s on eight cores, at the four
 corners and over the fixed-seed mismatch samples. The table is copied from `spec/table.md` of that
 run. Every figure of the filter comes from the extracted CCCII1 (`build/netlist/leef_cccii1.spice`)
 with the other blocks on their schematics, which signoff's status column calls "on the schematic"
-because those blocks are not drawn. The run ended SIGNOFF OPEN (2 of 22 rows met at every corner and sample). Every row that is missed or not
-measured stands in `signoff/pending` with its reason; most of them lost their operating point at
-fast_cold and -40 C (Design failures, section Extracted CCCII1), and the table gives no figure for
-a row with a corner that did not run; its figures at the corners that ran are given in its pending row.
+because those blocks are not drawn. The run ended SIGNOFF OPEN: 11 of the 22 rows were met at
+every corner and sample, among them lp_thd_mismatch. Every row that is missed or not measured
+stands in `signoff/pending` with its reason: the Q rows have no value at fast_cold, -40 C, where
+the Q = 4 point finds no operating point, and are met at the other three corners (worst 4.34 % and
+23.0 % at typical); 7 of the 10 mismatch samples of the quality deck find no Q = 4 point;
+function_typical is missed at 5.52 %; the model, controller and flow rows are not built yet. The
+table gives no figure for a row with a corner or sample that gave no value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 change from its 27 C value across -40 to 85 C, 10 MHz setting | at most 3 |  | % |  |  |  | not measured |
+| f0 change from its 27 C value across -40 to 85 C, 10 MHz setting | at most 3 | 1.6486 | % | slow_hot | 1.0724 | 1.6486 | met on the schematic |
 | Q error from its set value at Ib1/Ia1 = 1, 10 MHz setting | at most 12 |  | % |  |  |  | not measured |
 | Q error from its set value at Ib1/Ia1 = 4, 10 MHz setting | at most 25 |  | % |  |  |  | not measured |
-| enable edge to low-pass output within 2% of final, Q = 1, DC input 0.25 Io1 | at most 1.5 |  | us |  |  |  | not measured |
-| power-down supply current at 85 C | at most 100 | 4.881 | nA | fast_cold temp=85 | 0.2526 | 4.881 | met on the schematic |
-| low-pass THD at f0/10, 0.25 Io1 peak input | at most -35 |  | dBc |  |  |  | not measured |
-| power at 3.3 V, 10 MHz setting | at most 0.35 | 0.28984 | mW | typical | 0.28984 | 0.28984 | met on the schematic |
-| largest collector-emitter voltage of any npn13G2 at the operating point | at most 1.2 |  | V |  |  |  | not measured |
-| LP, BP, HP, notch and all-pass against one fitted biquad, f0/10 to 3 f0 | at most 5 | 5.5007 | % | typical | 5.5007 | 5.5007 | missed on the schematic |
-| LP, BP, HP, notch and all-pass against one fitted biquad, f0/10 to 3 f0 | at most 10 |  | % |  |  |  | not measured |
-| phase margin of the signal-ground buffer loop with its real load | at least 45 |  | deg |  |  |  | not measured |
-| PTAT current after a slow supply ramp with enable high | at least 0.6 |  | uA |  |  |  | not measured |
+| enable edge to low-pass output within 2% of final, Q = 1, DC input 0.25 Io1 | at most 1.5 | 1.0634 | us | slow_cold | 0.76181 | 1.0634 | met on the schematic |
+| power-down supply current at 85 C | at most 100 | 4.8811 | nA | fast_cold temp=85 | 0.25258 | 4.8811 | met on the schematic |
+| low-pass THD at f0/10, 0.25 Io1 peak input | at most -35 | -37.998 | dBc | slow_hot | -43.906 | -37.998 | met on the schematic |
+| power at 3.3 V, 10 MHz setting | at most 0.35 | 0.2888 | mW | typical | 0.2888 | 0.2888 | met on the schematic |
+| largest collector-emitter voltage of any npn13G2 at the operating point | at most 1.2 | 1.0476 | V | slow_hot temp=85 | 1.04 | 1.0476 | met on the schematic |
+| LP, BP, HP, notch and all-pass against one fitted biquad, f0/10 to 3 f0 | at most 5 | 5.5238 | % | typical | 5.5238 | 5.5238 | missed on the schematic |
+| LP, BP, HP, notch and all-pass against one fitted biquad, f0/10 to 3 f0 | at most 10 | 7.0831 | % | fast_cold | 4.5385 | 7.0831 | met on the schematic |
+| phase margin of the signal-ground buffer loop with its real load | at least 45 | 92.306 | deg | fast_cold | 92.306 | 93.575 | met on the schematic |
+| PTAT current after a slow supply ramp with enable high | at least 0.6 | 1.1298 | uA | slow_hot temp=-40 | 1.1298 | 2.1235 | met on the schematic |
 | Q error at Ib1/Ia1 = 1 over mismatch samples | at most 12 |  | % |  |  |  | not measured |
 | Q error at Ib1/Ia1 = 4 over mismatch samples | at most 25 |  | % |  |  |  | not measured |
-| low-pass THD at f0/10 over mismatch samples | at most -35 | -34.82 | dBc | typical sample 5 | -42.16 | -34.82 | missed on the schematic |
+| low-pass THD at f0/10 over mismatch samples | at most -35 | -38.487 | dBc | typical sample 1 | -42.079 | -38.487 | met on the schematic |
 | Verilog-A model f0 against the transistors at the same corner, 10 MHz setting | at most 3 |  | % |  |  |  | not measured |
 | failed checks of the self-checking controller bench | at most 0 |  |  |  |  |  | not measured |
 | controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | router violations of the controller layout | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| untrimmed f0 at the 10 MHz setting | at least 8.5, at most 11.5 |  | MHz |  |  |  | not measured (stretch) |
+| untrimmed f0 at the 10 MHz setting | at least 8.5, at most 11.5 | 6.9782 | MHz | slow_hot | 6.9782 | 10.645 | missed on the schematic (stretch) |
 | lowest f0 reached by the Io setting (model) | at most 2.5 |  | MHz |  |  |  | not measured (stretch) |
 | highest f0 reached by the Io setting (model) | at least 20 |  | MHz |  |  |  | not measured (stretch) |
-| largest collector-emitter voltage of any npn13G2 through en 1, 0, 1 with the input held | at most 1.2 |  | V |  |  |  | not measured |
+| largest collector-emitter voltage of any npn13G2 through en 1, 0, 1 with the input held | at most 1.2 | 1.0741 | V | slow_cold | 1.0478 | 1.0741 | met on the schematic |
 
 The drawn block alone (`signoff run signoff/cccii1.toml`, the same CI run) ended SIGNOFF PASS: DRC
 clean, LVS matched and the k1 error of CCCII1 within 5 % at the four corners on its extracted
@@ -89,7 +92,7 @@ netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| error of k1 from 1/4 at qsel = 3, BP copy against the v2 copy | at most 5 | 2.4046 | % | slow_hot | 0.029136 | 2.4046 | met on the extracted CCCII1 |
+| error of k1 from 1/4 at qsel = 3, BP copy against the v2 copy | at most 5 | 2.4046 | % | slow_hot | 0.029136 | 2.4046 | met |
 
 ## Supply current by block
 
