@@ -19,9 +19,9 @@ xba bpa vga vdl 0 leef_tb_load
 xha hpa vga vdl 0 leef_tb_load
 
 .include $ROOT/bench/start_off.spice
-* The power-down point solves as in the wake deck, on the sparse solver by gmin stepping straight
-* away: with the PTAT core at 4:32, KLU left it unsolved at fast_cold, 85 C (Design failures,
-* section Low-pass THD over mismatch samples).
+* The power-down point solves on the sparse solver by gmin stepping straight away: with the PTAT
+* core at 4:32, KLU left it unsolved at fast_cold, 85 C (Design failures, section Low-pass THD over
+* mismatch samples).
 .option method=gear sparse noopiter
 
 .control
