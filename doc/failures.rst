@@ -1027,9 +1027,11 @@ Operating point at fast_cold
    of a transient that reaches the state (a diagnosis only). All failed. The state exists: a 12 us
    gear transient of the same deck from the Q = 1 point, with the q code switched to 3 at 1 us,
    settles with vgnd at 1.03897 V, v1 steady within 0.1 mV from 11 us, and 66.4 uA from the
-   supply against 76.4 uA at Q = 1. So q_error_1 and q_error_4 have no value at fast_cold. The response deck, whose three solves had solved on the sparse
-   solver at typical, found none there on KLU (run of commit 91cd578), and none at fast_cold on the
-   sparse solver with its plain first iteration. On the sparse solver with ``noopiter`` (gmin
+   supply against 76.4 uA at Q = 1. So q_error_1 and q_error_4 have no value at fast_cold.
+
+   The response deck, whose three solves had solved on the sparse solver at typical, found none
+   there on KLU (run of commit 91cd578), and none at fast_cold on the sparse solver with its plain
+   first iteration. On the sparse solver with ``noopiter`` (gmin
    stepping straight away) all three solves ran at all four corners in hand runs, so the response
    deck selects that (``.option sparse noopiter`` in ``bench/response.sp``).
 
