@@ -98,8 +98,8 @@ part.
    * - R13
      - About 95 CPU-minutes of runs, and a 10 us THD run could pass 3 minutes.
      - minor
-     - THD on four periods after 0.5 us; startup on the bias blocks alone; standby from the
-       power-down operating point. .ci/run prints its wall time.
+     - THD on four periods from 3 us, after a supply ramp and a wake; startup on the bias blocks
+       alone; standby from the power-down operating point. .ci/run prints its wall time.
      - .ci/run
    * - R14
      - The Q formula was upside down.

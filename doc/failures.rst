@@ -770,6 +770,70 @@ Attempts
    THD of a sample still follows the unit mismatch of the conveyors, and a smaller spread of those
    DC currents (attempts 1 and 2) is what would add margin.
 
+Low-pass output room
+--------------------
+
+Cause
+   Our own row lp_thd_mismatch_20 holds the LP THD to -35 dBc over twenty samples at typical. On
+   the cells of commit e2ccf30 (``signoff sim signoff/leef.toml thd``, with the deck started from
+   a supply ramp as described below) it was missed in four: samples 10, 14 and 19 gave -8.0,
+   -9.7 and -8.0 dBc, and sample 11 gave -34.9 dBc. In the first three the LP output sat at
+   -0.96, -0.85 and -0.90 uA and the 0.4 uA input moved it by a few percent.
+
+   CCCII2's LP copy is a push pair on the Y shift of xqm, with its emitters on vgnd, folded
+   through five PMOS units (2.5 Io) into the common gate xmlg, and the pin gives Io/2 back to
+   xcl. The pair rests at 2 Io + ix2 times its area ratio to the push pair of xqm, so the fold
+   had Io/2 of room above the nominal rest. Operating points of copies of the twenty sample decks
+   (hand runs, typical) gave the DC part of ix2 from -0.86 to +0.51 Io2 and the area ratio from
+   0.87 to 1.25. In sample 10 (ix2 at +0.35 Io2, ratio 1.07) the pair took all of the 4.48 uA
+   that the fold gave, fl fell to 1.11 V against 1.69 V nominal, xmlg turned off and the pin was
+   left with the sink of xcl alone. The integrator loop ran on; only the LP copy was lost.
+
+   The DC part of ix2 is the sum of the DC errors on v1, which the balance of C1 leaves to xqm
+   (Mismatch of Q). Copies of one sample deck with the kit's ``mm_ok=0`` on every device outside
+   one group, over seeds 1 to 40 (hand runs, typical, operating point only), gave its sigma:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mismatch on
+        - sigma of ix2 (Io2)
+      * - everything
+        - 0.33
+      * - npn of CCCII1
+        - 0.31
+      * - the Y-shift diode and push pair of the damping stage xqd
+        - 0.20
+      * - the Y-shift diode and push pair of xqv2
+        - 0.21
+      * - MOS of CCCII3
+        - 0.16
+      * - CCCII2
+        - 0.10
+      * - MOS of CCCII1
+        - 0.09
+      * - npn of CCCII3
+        - 0.07
+      * - bias and PTAT, vgnd buffer, level shifters and bench
+        - under 0.01
+
+   The damping stage sits on v1 - vgnd, which xqv2 sets, and its rest goes straight onto v1, so
+   the area ratio of its three npn devices to those of xqv2 sets most of the spread. A sample
+   with a low ix2 has a low rest in xqm, and so the larger second harmonic of the integrator
+   loop (Low-pass THD over mismatch samples), which is what sample 11 shows.
+
+Deck
+   The thd deck solved the running operating point and ran from it. On KLU that solve failed in
+   two of the twenty samples (7 and 14), and hand runs of the failing samples on the sparse
+   solver, with ``noopiter`` or with ``itl1=1000`` each lost other ones. The deck now starts with
+   ``uic`` from a supply ramp over 1 us and an enable edge at 1.5 us, and takes its window from 3
+   to 7 us. With 5 ns steps and a window from 4 to 8 us, the ramp gave the THD and LP offset of
+   the solved operating point to the fourth digit in the four runs compared (nominal and samples
+   1, 3 and 4, with the eight-unit LP fold of the fix below). At slow_cold
+   the ramp then stopped in the PTAT core on a time step that was too small, which 3 ns and 2 ns
+   steps pass. The deck takes 2 ns, as the startup and wake decks do, and runs in about 45 s. Over
+   the eighteen samples that solved both ways, the two decks differ by at most 0.11 dB.
+
 Benches
 -------
 

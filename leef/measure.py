@@ -219,7 +219,7 @@ def quality(table):
 
 
 def thd(table, frequency, periods, vector="lp", points_per_period=256, harmonics=10):
-    """THD of harmonics 2 to `harmonics` over the last `periods` whole periods.
+    """THD of harmonics 2 to `harmonics` over the last `periods` whole periods, and the mean.
 
     The record is resampled on a uniform grid with a cubic spline, because
     ngspice time steps are not uniform, and the grid spans exactly the
@@ -238,7 +238,8 @@ def thd(table, frequency, periods, vector="lp", points_per_period=256, harmonics
     spline = CubicSpline(time[first:], signal[first:])
     count = periods * points_per_period
     grid = start + np.arange(count) * (period / points_per_period)
-    amplitude = 2 * np.abs(np.fft.rfft(spline(grid))) / count
+    window = spline(grid)
+    amplitude = 2 * np.abs(np.fft.rfft(window)) / count
     fundamental = amplitude[periods]
     if not fundamental > 0:
         raise DataError(f"no fundamental at {frequency:g} Hz in '{vector}'")
@@ -247,6 +248,7 @@ def thd(table, frequency, periods, vector="lp", points_per_period=256, harmonics
     return {
         "thd_dbc": max(10 * math.log10(ratio), FLOOR_DB) if ratio > 0 else FLOOR_DB,
         "fundamental": float(fundamental),
+        "offset": float(np.mean(window)),
     }
 
 

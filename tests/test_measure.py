@@ -175,6 +175,17 @@ def test_thd_on_uneven_steps(tmp_path, capsys):
     result = figures("thd", tmp_path / "thd.txt", "--freq", frequency, "--periods", 10, capsys=capsys)
     assert result["thd_dbc"] == pytest.approx(-40, abs=0.3)
     assert result["fundamental"] == pytest.approx(2e-6, rel=0.01)
+    assert result["offset"] == pytest.approx(0.1, abs=2e-8)
+
+
+def test_thd_offset_keeps_its_sign(tmp_path, capsys):
+    frequency = 1e6
+    time = jittered_time(6 / frequency, 1 / (80 * frequency))
+    lp = -0.8e-6 + 0.4e-6 * np.sin(2 * math.pi * frequency * time)
+    write_wrdata(tmp_path / "thd.txt", "time", time, {"lp": lp})
+    result = figures("thd", tmp_path / "thd.txt", "--freq", frequency, "--periods", 4, capsys=capsys)
+    assert result["offset"] == pytest.approx(-0.8e-6, abs=2e-9)
+    assert result["fundamental"] == pytest.approx(0.4e-6, rel=0.01)
 
 
 # settle
