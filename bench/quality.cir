@@ -5,41 +5,63 @@
 .include $ROOT/cells/leef_core.spice
 .include $ROOT/bench/fixture.spice
 
-vsup vdd 0 {vdd}
-vsupd vddd 0 {vddd}
-vsupl vdl 0 {vdd}
-ven en 0 {vddd}
+* The band-pass response comes from one short current pulse, not from an AC sweep, because an AC
+* sweep needs ngspice's DC solve of the running state, which at Q = 4 failed at every corner after
+* small changes to the conveyors. The filter starts from a supply ramp and an enable edge, as in
+* the thd deck. Times follow the filter's speed, which goes as fsel + 1 (tscale is 1 at fsel = 5),
+* and the post script fits the response between f0/2 and 2 f0 (Design failures, section Pulse
+* response of the quality deck).
+.param tscale = {6 / (fsel + 1)}
+.param pulse_at = {1.5u + 4.5u * tscale}
+.param pulse_width = {20n * tscale}
+.param record_end = {pulse_at + 2u * tscale}
+.param step_max = {min(1n * tscale, 2n)}
+.param pulse_peak = {0.125 * 1.6u * (fsel + 1) / 6}
 
+vsup vdd 0 pwl(0 0 1u {vdd})
+vsupd vddd 0 pwl(0 0 1u {vddd})
+vsupl vdl 0 pwl(0 0 1u {vdd})
+ven en 0 pwl(0 0 1.5u 0 1.501u {vddd})
+
+* a triangle of Io1/8 peak; vsrc reads the current that reaches the source impedance
 xa vdd vddd 0 ina lpa bpa hpa vga en leef_tb fsel={fsel} qsel={qsel} gsel={gsel}
-isa 0 sa dc 0 ac 1
+isa 0 sp pwl(0 0 {pulse_at} 0 {pulse_at + pulse_width / 2} {pulse_peak} {pulse_at + pulse_width} 0)
+vsrc sp sa 0
 xsa ina vga sa 0 leef_tb_source
 xla lpa vga vdl 0 leef_tb_load
 xba bpa vga vdl 0 leef_tb_load
 xha hpa vga vdl 0 leef_tb_load
 
-.include $ROOT/bench/start.spice
+.option method=gear
+.csparam record_end = {record_end}
+.csparam step_max = {step_max}
+.csparam pulse_at = {pulse_at}
 
 .control
 set num_threads=1
-set keepopinfo
-ac dec 40 100k 100meg
-let bp_q1 = i(v.xba.vm)
-set q1_plot = $curplot
-
-* Ib1/Ia1 = 4: the deck is read again at qsel = 3, so that the latch starts agree with the pins.
-* Altering the pins in place left the starts of the q latches at qsel = 0, and the Q = 4
-* operating point was then lost at ss and -40 C. The mismatch draws survive the reset.
-alterparam qsel=3
-reset
-ac dec 40 100k 100meg
-let bp_q4 = i(v.xba.vm)
-let bp_q1 = {$q1_plot}.bp_q1
 set wr_singlescale
 set wr_vecnames
-wrdata quality.txt bp_q1 bp_q4
-
-let iin_dc_ua = op1.i(v.xsa.vm) * 1e6
-let vgnd_v = op1.v(vga)
+save v.xba.vm#branch vsrc#branch v.xsa.vm#branch vga vsup#branch
+let quiet_from = pulse_at - 0.5u
+tran $&step_max $&record_end 0 $&step_max uic
+meas tran iin_avg avg i(v.xsa.vm) from=$&quiet_from to=$&pulse_at
+meas tran isup_avg avg i(vsup) from=$&quiet_from to=$&pulse_at
+meas tran vgnd_v find v(vga) at=$&pulse_at
+let iin_dc_ua = iin_avg * 1e6
+let isup_ua = -isup_avg * 1e6
 echo "iin_dc_ua = $&iin_dc_ua"
-echo "vgnd_v = $&vgnd_v"
+echo "isup_ua = $&isup_ua"
+let bp_q1 = v.xba.vm#branch
+let src_q1 = vsrc#branch
+wrdata quality_q1.txt bp_q1 src_q1
+
+* Ib1/Ia1 = 4: the deck is read again at qsel = 3, so the pins start at their new levels. The
+* mismatch draws survive the reset.
+alterparam qsel=3
+reset
+save v.xba.vm#branch vsrc#branch
+tran $&step_max $&record_end 0 $&step_max uic
+let bp_q4 = v.xba.vm#branch
+let src_q4 = vsrc#branch
+wrdata quality_q4.txt bp_q4 src_q4
 .endc

@@ -891,6 +891,53 @@ Start-up bench at fast_cold, -40 C
    on one thread beside other runs). Fix: steps of at most 2 ns, with the stimulus and the check
    unchanged.
 
+Pulse response of the quality deck
+   The quality deck took Q from an AC sweep of the band-pass output, which needs ngspice's DC solve
+   of the running state. At Q = 4 that solve had failed at fast_cold, -40 C, and in seven of ten
+   mismatch samples. With the wider LP fold of Low-pass output room it failed at all four corners,
+   and so did it with three idle unit loads added to the pb and nb lines of CCCII2 alone, with the
+   common gate of the LP output two times wider, and under every solver setting tried (sparse,
+   ``noopiter``, ``itl1=500``, more gmin and source steps, starts by rule for the folds, the Y
+   shifts and the bench loads). The solve fails or succeeds with such small changes that it
+   cannot carry a row.
+
+   The deck now starts from a supply ramp and an enable edge with ``uic``, as the thd deck does,
+   and at 6 us drives the source with a current triangle of 20 ns base and Io1/8 peak. The post
+   script takes the band-pass current over the 2 us that follow, less the straight line through
+   its level just before the pulse and at the end, and divides its Fourier integral by that of
+   the source current at 40 points a decade. It refuses a record that moves by more than 1 % of
+   its answer before the pulse or at the end. The fit of the band-pass biquad over f0/2 to 2 f0
+   is the one the AC deck used. Times scale with 6/(fsel + 1). Hand runs at typical on the cells
+   of commit 775f758, against the AC sweep (Q1 1.0434, Q4 4.9207), the first three with the pulse at
+5 us:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Steps, pulse peak
+        - Q1
+        - Q4
+      * - 2 ns, Io1/16
+        - 1.0514
+        - 4.9400
+      * - 1 ns, Io1/32
+        - 1.0454
+        - 4.9258
+      * - 1 ns, Io1/16
+        - 1.0457
+        - 4.9237
+      * - 1 ns, Io1/8 (the deck)
+        - 1.0464
+        - 4.9197
+
+   The deck takes 1 ns steps (2 ns at the slower codes) and runs in about 2.3 minutes on one
+   thread. At fsel = 0 the pulse gives 1.0905 and 4.7557 against 1.0895 and 4.7598 from the AC
+   sweep, and at fsel = 15 0.9838 and 5.481 against 0.9786 and 5.434 (``make cases`` on this
+   deck and on the AC deck of commit 775f758). Every corner and sample now gives a figure: on
+   the cells of commit 775f758, q_error_1 is met at every corner (6.01 % worst, at fast_cold) and
+   q_error_4 is missed at fast_cold with 28.4 %, while the mismatch samples give Q1 errors up to
+   22.4 % and Q4 errors up to 63.0 % (``signoff sim signoff/leef.toml quality``).
+
 Mismatch samples of the quality bench
    Three of ten samples gave no Q in the first circuit. The Q = 4 sweep altered the qsel pins while
    the latch starts stayed at the Q = 1 code. A rebuild with ``alterparam qsel = 3`` and ``reset``

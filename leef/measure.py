@@ -202,17 +202,68 @@ def drift(table):
     }
 
 
-def quality(table):
+def pulse_response(table, output, source):
+    """Complex response of `output` to `source` from one current pulse, on a log grid.
+
+    The source is zero but for one short pulse, and the record runs on until
+    the output has rung down. The output is taken over the window from the
+    pulse to the end, less the straight line through its means over the tenth
+    of the window before the pulse and over the last tenth, which removes what
+    is left of the settling before the pulse. The ratio of the Fourier
+    integrals of output and source is the response at 40 points a decade from
+    4/T to 60/T, where T is the window. Both integrals are taken on one
+    uniform grid, the output from a cubic spline and the source linearly, as
+    ngspice steps a PWL source.
+    """
+    time = table.scale
+    drive, out = table.real(source), table.real(output)
+    peak = float(np.max(np.abs(drive)))
+    if not peak > 0:
+        raise DataError(f"{table.path}: '{source}' holds no pulse")
+    start = float(time[np.argmax(np.abs(drive) > 0.01 * peak)])
+    window = float(time[-1]) - start
+    if not window > 0 or start - 0.1 * window < time[0]:
+        raise DataError(f"{table.path}: the record does not hold a tenth of its window before the pulse at "
+                        f"{start:.4g} s")
+
+    count = 16384
+    tenth = count // 10
+    spline = CubicSpline(time, out)
+    grid = start + np.arange(-tenth, count) * (window / count)
+    values = spline(grid)
+    level_before, level_after = float(np.mean(values[:tenth])), float(np.mean(values[-tenth:]))
+    slope = (level_after - level_before) / window
+    values = values - (level_before + slope * (grid - start + 0.05 * window))
+    before, settled, grid = values[:tenth], values[tenth:], grid[tenth:]
+    swing = float(np.max(np.abs(settled)))
+    if not swing > 0:
+        raise FitError(f"{table.path}: '{output}' does not answer the pulse")
+    for name, part in (("before the pulse", before), ("in the last tenth", settled[-tenth:])):
+        wander = float(np.max(np.abs(part)))
+        if not wander <= 0.01 * swing:
+            raise FitError(f"{table.path}: '{output}' moves by {wander / swing:.3g} of its answer {name}, "
+                           f"so it is not settled")
+
+    applied = np.interp(grid, time, drive)
+    frequency = np.geomspace(4 / window, 60 / window, int(round(40 * math.log10(15))) + 1)
+    phase = np.exp(-2j * np.pi * np.outer(frequency, grid - start))
+    source_spectrum = phase @ applied
+    if not np.all(np.abs(source_spectrum) > 1e-3 * np.abs(source_spectrum[0])):
+        raise DataError(f"{table.path}: the pulse in '{source}' is too long for the window")
+    return frequency, (phase @ settled) / source_spectrum
+
+
+def quality(tables):
     """Q of the band-pass output at the Q = 1 and Q = 4 settings.
 
-    Each is a complex fit of a band-pass biquad (f0, Q, real gain) over
-    f0/2 to 2 f0.
+    Each response comes from the band-pass pulse response of one run
+    (pulse_response) and is fitted with a band-pass biquad (f0, Q, real
+    gain) over f0/2 to 2 f0.
     """
-    frequency = table.scale
     figures = {}
-    for name, target in (("q1", 1.0), ("q4", 4.0)):
-        responses = {"bp": table.complex(f"bp_{name}")}
-        _, q, _, _ = fit_band(frequency, responses, QUALITY_BAND, min_points=5)
+    for (name, target), table in zip((("q1", 1.0), ("q4", 4.0)), tables):
+        frequency, values = pulse_response(table, f"bp_{name}", f"src_{name}")
+        _, q, _, _ = fit_band(frequency, {"bp": values}, QUALITY_BAND, min_points=5)
         figures[name] = q
         figures[f"{name}_error_pct"] = 100 * abs(q - target) / target
     return figures
@@ -497,10 +548,13 @@ def _parser():
     commands = parser.add_subparsers(dest="command", required=True, metavar="SUBCOMMAND")
 
     for name, about in (("response", "f0, Q, gain and shape error of the five outputs"),
-                        ("drift", "f0 drift over temperature"),
-                        ("quality", "Q error at the Q = 1 and 4 settings")):
+                        ("drift", "f0 drift over temperature")):
         command = commands.add_parser(name, help=about)
         command.add_argument("file")
+
+    command = commands.add_parser("quality", help="Q error at the Q = 1 and 4 settings from pulse responses")
+    command.add_argument("file", help="the Q = 1 run")
+    command.add_argument("other", help="the Q = 4 run")
 
     command = commands.add_parser("thd", help="THD of a transient output")
     command.add_argument("file")
@@ -561,6 +615,12 @@ def _run(arguments):
         for path, value, vector, time in peaks:
             print(f"vce peak {value:.4g} V at {time * 1e6:.4g} us, {device_name(vector)}, in {path}", file=sys.stderr)
         return figures
+    if arguments.command == "quality":
+        tables = [read_wrdata(path) for path in (arguments.file, arguments.other)]
+        for table in tables:
+            if table.scale_name != "time":
+                raise DataError(f"{table.path}: scale is {table.scale_name}, expected time")
+        return quality(tables)
     table = read_wrdata(arguments.file)
     expected = "time" if arguments.command in ("thd", "settle") else "frequency"
     if table.scale_name != expected:
@@ -569,8 +629,6 @@ def _run(arguments):
         return response(table)
     if arguments.command == "drift":
         return drift(table)
-    if arguments.command == "quality":
-        return quality(table)
     if arguments.command == "loop":
         if arguments.ops:
             difference, node = largest_difference(*(read_op_raw(path) for path in arguments.ops))
@@ -595,7 +653,8 @@ def main(argv=None):
         figures = _run(arguments)
     except (DataError, FitError, NetlistError) as error:
         message = str(error)
-        if not message.startswith(arguments.file):
+        inputs = [arguments.file] + [getattr(arguments, "other", None) or ""]
+        if not any(path and message.startswith(path) for path in inputs):
             message = f"{arguments.file}: {message}"
         print(f"measure {arguments.command}: {message}", file=sys.stderr)
         return 1

@@ -144,17 +144,57 @@ def test_drift_takes_worst_end(tmp_path, capsys, cold, hot, worst):
 
 # quality
 
+def pulse_file(path, name, f0, q, pulse_at=5e-6, stop=7e-6, drift=0.0, seed=1):
+    """Band-pass answer of a biquad to a 20 ns current triangle, on uneven steps as ngspice writes them."""
+    from scipy.signal import lsim
+    fine = np.arange(0, stop, 0.05e-9)
+    pulse = 1e-7 * np.clip(1 - np.abs(fine - pulse_at - 10e-9) / 10e-9, 0, None)
+    w0 = 2 * math.pi * f0
+    _, answer, _ = lsim(([2e-6 * w0 / q, 0], [1, w0 / q, w0**2]), pulse, fine)
+    answer = answer / 1e-6 + 3e-8 + drift * fine
+    steps = np.random.default_rng(seed).integers(4, 36, len(fine) // 4)
+    pick = np.unique(np.concatenate([np.cumsum(steps), np.searchsorted(fine, pulse_at + np.array([0, 10e-9, 20e-9]))]))
+    pick = np.append(pick[pick < len(fine) - 1], len(fine) - 1)
+    return write_wrdata(path, "time", fine[pick], {f"bp_{name}": answer[pick], f"src_{name}": pulse[pick]})
+
+
 @pytest.mark.parametrize("q1, q4", [(1.0, 4.0), (1.05, 3.6)])
-def test_quality(tmp_path, capsys, q1, q4):
-    frequency = sweep(1e6, 1e8, 40)
-    vectors = {"bp_q1": 2e-6 * biquad(frequency, 9e6, q1, "bp"),
-               "bp_q4": 2e-6 * biquad(frequency, 11e6, q4, "bp")}
-    write_wrdata(tmp_path / "q.txt", "frequency", frequency, vectors)
-    result = figures("quality", tmp_path / "q.txt", capsys=capsys)
-    assert result["q1"] == pytest.approx(q1, rel=0.01)
-    assert result["q4"] == pytest.approx(q4, rel=0.01)
+def test_quality_from_pulses(tmp_path, capsys, q1, q4):
+    one = pulse_file(tmp_path / "q1.txt", "q1", 9e6, q1)
+    four = pulse_file(tmp_path / "q4.txt", "q4", 11e6, q4)
+    result = figures("quality", one, four, capsys=capsys)
+    assert result["q1"] == pytest.approx(q1, rel=0.005)
+    assert result["q4"] == pytest.approx(q4, rel=0.005)
     assert result["q1_error_pct"] == pytest.approx(100 * abs(q1 - 1) / 1, abs=0.5)
     assert result["q4_error_pct"] == pytest.approx(100 * abs(q4 - 4) / 4, abs=0.5)
+
+
+def test_quality_takes_out_a_slow_drift(tmp_path, capsys):
+    one = pulse_file(tmp_path / "q1.txt", "q1", 9e6, 1.2, drift=2e-3)
+    four = pulse_file(tmp_path / "q4.txt", "q4", 9e6, 4.4, drift=-2e-3)
+    result = figures("quality", one, four, capsys=capsys)
+    assert result["q1"] == pytest.approx(1.2, rel=0.005)
+    assert result["q4"] == pytest.approx(4.4, rel=0.005)
+
+
+def test_quality_runs_in_the_wrong_order_fail(tmp_path, capsys):
+    one = pulse_file(tmp_path / "q1.txt", "q1", 9e6, 1.0)
+    four = pulse_file(tmp_path / "q4.txt", "q4", 9e6, 4.0)
+    assert "no vector 'src_q1'" in fails("quality", four, one, capsys=capsys)
+
+
+def test_quality_record_cut_before_the_ring_down_fails(tmp_path, capsys):
+    one = pulse_file(tmp_path / "q1.txt", "q1", 9e6, 1.0)
+    four = pulse_file(tmp_path / "q4.txt", "q4", 3e6, 30.0, stop=5.6e-6)
+    assert "not settled" in fails("quality", one, four, capsys=capsys)
+
+
+def test_quality_without_a_pulse_fails(tmp_path, capsys):
+    one = pulse_file(tmp_path / "q1.txt", "q1", 9e6, 1.0)
+    time = np.linspace(0, 7e-6, 7001)
+    four = write_wrdata(tmp_path / "q4.txt", "time", time, {"bp_q4": np.full_like(time, 1e-8),
+                                                           "src_q4": np.zeros_like(time)})
+    assert "no pulse" in fails("quality", one, four, capsys=capsys)
 
 
 # thd

@@ -66,28 +66,24 @@ def test_seed_lists(text, seeds):
     assert mismatch.parse_seeds(text) == seeds
 
 
-@pytest.mark.parametrize("log, expected", [
-    ("", {"q1": False, "q4": False}),
-    ("Note: Dynamic gmin stepping completed\nNote: Dynamic gmin stepping completed\n", {"q1": False, "q4": False}),
-    ("Note: Dynamic gmin stepping completed\nNote: Transient op started\n", {"q1": False, "q4": True}),
-    ("Note: Transient op started\nNote: Dynamic gmin stepping completed\n", {"q1": True, "q4": True}),
-    ("Warning: True gmin stepping failed\nNote: Transient op started\n", {"q1": True, "q4": True}),
-])
-def test_fallback_is_charged_to_its_solve(log, expected):
-    assert mismatch.fallback_solves(log) == expected
-
-
-def test_a_fallback_at_q4_keeps_q1_only(tmp_path):
-    frequency = [1e6 * 10 ** (index / 40) for index in range(81)]
-    rows = ["frequency bp_q1 bp_q1 bp_q4 bp_q4"]
-    for f in frequency:
-        s = 1j * f / 10e6
-        h = s / (s * s + s / 1.0 + 1)
-        rows.append(f"{f:.6e} {h.real:.6e} {h.imag:.6e} {h.real:.6e} {h.imag:.6e}")
-    (tmp_path / "quality.txt").write_text("\n".join(rows) + "\n")
-    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\nNote: Transient op started\n"
-                                      "isup_ua = 85.0\n")
+def test_measure_takes_q_and_supply_from_the_pulse_runs(tmp_path):
+    from test_measure import pulse_file
+    pulse_file(tmp_path / "quality_q1.txt", "q1", 9e6, 1.1)
+    pulse_file(tmp_path / "quality_q4.txt", "q4", 9e6, 4.3)
+    (tmp_path / "run.log").write_text("isup_ua = 85.0\n")
     figures = mismatch.measure(tmp_path, 3)
-    assert figures["q1"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["q1"] == pytest.approx(1.1, rel=0.005)
+    assert figures["q4"] == pytest.approx(4.3, rel=0.005)
+    assert figures["f0_q4_mhz"] == pytest.approx(9.0, rel=0.005)
+    assert figures["isup_ua"] == 85.0
+    assert "error" not in figures
+
+
+def test_measure_keeps_q1_when_the_q4_run_is_missing(tmp_path):
+    from test_measure import pulse_file
+    pulse_file(tmp_path / "quality_q1.txt", "q1", 9e6, 1.0)
+    (tmp_path / "run.log").write_text("")
+    figures = mismatch.measure(tmp_path, None)
+    assert figures["q1"] == pytest.approx(1.0, rel=0.005)
     assert "q4" not in figures
-    assert figures["error"] == "Q = 4 by the transient fallback"
+    assert "no quality_q4.txt" in figures["error"]

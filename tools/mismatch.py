@@ -20,8 +20,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leef.measure import QUALITY_BAND, fit_band  # noqa: E402
-from leef.wrdata import read_wrdata  # noqa: E402
+from leef.measure import QUALITY_BAND, FitError, fit_band, pulse_response  # noqa: E402
+from leef.wrdata import DataError, read_wrdata  # noqa: E402
 
 NOMINAL_SECTIONS = {
     "mos_tt_mismatch": "mos_tt",
@@ -31,7 +31,6 @@ NOMINAL_SECTIONS = {
 }
 # the quality bench's own limit in signoff/leef.toml
 TIME_LIMIT_S = 600
-SUPPLY_ECHO = ['let isup_ua = -op1.i(vsup) * 1e6', 'echo "isup_ua = $&isup_ua"']
 
 
 # netlist edits
@@ -159,7 +158,6 @@ def write_deck(sample, folder, seed, variant, spiceinit):
         deck, count = re.subn(r"seed=\d+", f"seed={seed}", deck)
         if count != 1:
             raise SystemExit(f"{sample / 'run.sp'}: expected one seed option, found {count}")
-    deck = deck.replace(".endc", "\n".join(SUPPLY_ECHO) + "\n.endc", 1)
     (folder / "run.sp").write_text(edit_netlist(deck, variant))
     (folder / "cells.spice").write_text(edit_netlist((sample / "cells.spice").read_text(), variant))
     shutil.copy(spiceinit, folder / ".spiceinit")
@@ -176,45 +174,27 @@ def run_one(sample, folder, seed, variant, spiceinit):
     return measure(folder, seed)
 
 
-# the first of these that ngspice prints ends the Q = 1 solve
-SOLVE_ENDS = re.compile(r"(gmin stepping completed|source stepping completed|Transient op started)")
-
-
-def fallback_solves(log_text):
-    """Which of the two solves (q1, q4) took the transient fallback, read from ngspice's notes.
-
-    A deck that needed no stepping at Q = 1 prints no note for it, so a fallback at Q = 4 is then
-    charged to both solves.
-    """
-    ends = SOLVE_ENDS.findall(log_text)
-    q4 = "Transient op started" in ends
-    q1 = bool(ends) and ends[0] == "Transient op started"
-    return {"q1": q1, "q4": q4}
-
-
 def measure(folder, seed):
     figures = {"seed": "nominal" if seed is None else seed}
     log_text = (folder / "run.log").read_text()
     found = re.search(r"isup_ua = ([-+0-9.eE]+)", log_text)
     figures["isup_ua"] = float(found.group(1)) if found else math.nan
-    table = folder / "quality.txt"
-    if not table.exists():
-        figures["error"] = "no quality.txt; see run.log"
-        return figures
-
-    # A fallback's end state is not a DC solution, and a failed Q = 4 solve leaves the Q = 1 plot
-    # in place, so a solve that fell back gives no Q.
-    fallback = fallback_solves(log_text)
-    data = read_wrdata(table)
+    errors = []
     for name in ("q1", "q4"):
-        if fallback[name]:
+        table = folder / f"quality_{name}.txt"
+        if not table.exists():
+            errors.append(f"no {table.name}; see run.log")
             continue
-        f0, q, _, _ = fit_band(data.scale, {"bp": data.complex(f"bp_{name}")}, QUALITY_BAND, min_points=5)
+        try:
+            frequency, values = pulse_response(read_wrdata(table), f"bp_{name}", f"src_{name}")
+            f0, q, _, _ = fit_band(frequency, {"bp": values}, QUALITY_BAND, min_points=5)
+        except (DataError, FitError) as error:
+            errors.append(str(error))
+            continue
         figures[name] = q
         figures[f"f0_{name}_mhz"] = f0 / 1e6
-    if fallback["q4"]:
-        figures["error"] = "Q = 1 and 4 by the transient fallback" if fallback["q1"] else \
-            "Q = 4 by the transient fallback"
+    if errors:
+        figures["error"] = "; ".join(errors)
     return figures
 
 

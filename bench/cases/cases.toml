@@ -18,13 +18,13 @@ parasitics = "c"
 [[bench]]
 name = "q_fsel0"
 deck = "bench/cases/q_fsel0.sp"
-post = "python3 -m leef.measure quality $SIGNOFF_DIR/quality.txt"
+post = "python3 -m leef.measure quality $SIGNOFF_DIR/quality_q1.txt $SIGNOFF_DIR/quality_q4.txt"
 minutes = 15
 
 [[bench]]
 name = "q_fsel15"
 deck = "bench/cases/q_fsel15.sp"
-post = "python3 -m leef.measure quality $SIGNOFF_DIR/quality.txt"
+post = "python3 -m leef.measure quality $SIGNOFF_DIR/quality_q1.txt $SIGNOFF_DIR/quality_q4.txt"
 minutes = 15
 
 [[bench]]
