@@ -6,48 +6,40 @@ LEEF drift: f0 of the BP peak at -40, 27 and 85 C, 10 MHz setting
 .include $ROOT/bench/fixture.spice
 
 .param fsel=5 qsel=0 gsel=0
-vsup vdd 0 {vdd}
-vsupd vddd 0 {vddd}
-vsupl vdl 0 {vdd}
-ven en 0 {vddd}
-
-xa vdd vddd 0 ina lpa bpa hpa vga en leef_tb fsel={fsel} qsel={qsel} gsel={gsel}
-isa 0 sa dc 0 ac 1
-xsa ina vga sa 0 leef_tb_source
-xla lpa vga vdl 0 leef_tb_load
-xba bpa vga vdl 0 leef_tb_load
-xha hpa vga vdl 0 leef_tb_load
-
-.include $ROOT/bench/start.spice
+.include $ROOT/bench/pulse.spice
 
 .control
 set num_threads=1
-set keepopinfo
-option temp=27
-ac dec 60 1meg 50meg
-let bp = i(v.xba.vm)
-set warm = $curplot
-option temp=-40
-ac dec 60 1meg 50meg
-let bp = i(v.xba.vm)
-set cold = $curplot
-option temp=85
-ac dec 60 1meg 50meg
-let bp_85 = i(v.xba.vm)
-let bp_27 = {$warm}.bp
-let bp_m40 = {$cold}.bp
 set wr_singlescale
 set wr_vecnames
-wrdata drift.txt bp_m40 bp_27 bp_85
+let quiet_from = pulse_at - 0.5u
 
-* operating point at each temperature
-let iin_dc_ua = op1.i(v.xsa.vm) * 1e6
-let vgnd_v = op1.v(vga)
-let vgnd_m40_v = op2.v(vga)
-let vgnd_85_v = op3.v(vga)
+* one wake and pulse at each temperature
+option temp=27
+save v.xba.vm#branch vsrc#branch v.xsa.vm#branch vga
+tran $&step_max $&record_end 0 $&step_max uic
+meas tran iin_avg avg i(v.xsa.vm) from=$&quiet_from to=$&pulse_at
+meas tran vgnd_v find v(vga) at=$&pulse_at
+let iin_dc_ua = iin_avg * 1e6
 echo "iin_dc_ua = $&iin_dc_ua"
-echo "vgnd_v = $&vgnd_v"
-echo "vgnd_m40_v = $&vgnd_m40_v"
-echo "vgnd_85_v = $&vgnd_85_v"
+let bp_27 = v.xba.vm#branch
+let src_27 = vsrc#branch
+wrdata drift_27.txt bp_27 src_27
+
+option temp=-40
+save v.xba.vm#branch vsrc#branch vga
+tran $&step_max $&record_end 0 $&step_max uic
+meas tran vgnd_m40_v find v(vga) at=$&pulse_at
+let bp_m40 = v.xba.vm#branch
+let src_m40 = vsrc#branch
+wrdata drift_m40.txt bp_m40 src_m40
+
+option temp=85
+save v.xba.vm#branch vsrc#branch vga
+tran $&step_max $&record_end 0 $&step_max uic
+meas tran vgnd_85_v find v(vga) at=$&pulse_at
+let bp_85 = v.xba.vm#branch
+let src_85 = vsrc#branch
+wrdata drift_85.txt bp_85 src_85
 .endc
 .end

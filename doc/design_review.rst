@@ -246,3 +246,8 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
      - minor
      - The README table is copied from spec/table.md of one named whole run.
      - README
+   * - 10
+     - Under mismatch CCCII2's LP pair took its whole fold, holding LP near -0.9 uA.
+     - serious
+     - The LP fold has 2 Io of room, its common gate long enough to keep Q.
+     - row lp_thd_mismatch_20

@@ -822,6 +822,45 @@ Cause
    with a low ix2 has a low rest in xqm, and so the larger second harmonic of the integrator
    loop (Low-pass THD over mismatch samples), which is what sample 11 shows.
 
+Attempts
+   Each was run with ``signoff sim signoff/leef.toml quality response --corner typical`` and
+   ``thd --corner typical`` on the tree with the change. The LP fold went from five units to eight
+   (4 Io, so 2 Io of room above the pair's rest) and the pin sink from one unit to four (2 Io). Q
+   comes from the pulse deck of Pulse response of the quality and drift decks, which gives 4.64 %
+   and 23.0 % at typical without the change.
+
+   1. Eight fold units and four sinks with the common gate xmlg as it was (2 um by 0.45 um). No
+      sample of forty held its LP output, but Q rose to 5.16 % and 25.1 % error at typical, over
+      the 25 % row, and the shape error went from 5.52 % to 5.64 %. The swing of fl reaches the v2
+      loop: with fl held by a large capacitor to vss, the unchanged and the widened fold give the
+      same Q (5.31 % and 5.29 % at Q = 1 on the AC deck), and a pb line of its own for the LP fold
+      took a third of the rise away. At Io/2 the common gate's low gm let fl swing, and that swing
+      had lowered Q.
+   2. The same with the 1 pF bypass of fl at 0.5, 1.5 and 2 pF (Q4 24.5, 23.7 and 24.1 %, shape
+      6.06, 6.15 and 6.10 %) or with xmlg 4 um by 2.4 um (21.3 %, 7.94 %): the bypass hardly
+      moves the notch error at 25 MHz that sets the shape, and the long wide gate lags LP.
+   3. xmlg 2 um by 1.2 um, which at 2 Io has about the gm that the short device had at Io/2. Q
+      error 4.66 % and 23.35 % at typical, the shape error 6.18 % (0.8 um gave 24.1 % and 5.89 %).
+
+   Fix: attempt 3. The supply current rises by 1.5 Io2, 2.4 uA, to 0.297 mW at typical.
+
+What is left
+   The row lp_thd_mismatch_20 is still missed, in four of the twenty new samples, none of them by
+   the LP copy. In samples 10, 14 and 19 (-32.8, -27.8 and -32.8 dBc) the LP output rests at
+   -1.44, -1.48 and -1.14 uA, and with a peak of about 0.5 uA it passes the -1.6 uA that the following
+   stage of the bench can take, two leef_xstage whose folds have Io/2 of room each. That stage
+   clips, and H3 to H5 rise to between -32 and -42 dBc. In sample 11 (-33.7 dBc) ix2 rests at
+   -0.97 Io2, which leaves xqm a rest of 1.03 Io2 and the larger second harmonic of the loop.
+
+   Both follow the DC spread at the LP pin, a sigma of about 0.4 Io1: 0.33 Io2 from ix2 and 0.22
+   Io from the LP pair's area ratio. Of the first, 0.29 comes from the damping stage, whose rest
+   error goes straight onto v1. That error is the stage's transconductance, k1 times 2 Io/VT,
+   times the VBE offset of its four npn positions against those of xqv2, about 17 % of VT. At a
+   given Q, emitter degeneration does not reduce it, because the transconductance is fixed, and
+   more devices reduce it only as the square root of their count at a capacitance that moves Q
+   (Mismatch of Q, attempts 2 and 3). A smaller spread needs a correction of the DC balance of C1,
+   which the specification does not ask for, so the row stays in ``signoff/pending``.
+
 Deck
    The thd deck solved the running operating point and ran from it. On KLU that solve failed in
    two of the twenty samples (7 and 14), and hand runs of the failing samples on the sparse
@@ -891,7 +930,7 @@ Start-up bench at fast_cold, -40 C
    on one thread beside other runs). Fix: steps of at most 2 ns, with the stimulus and the check
    unchanged.
 
-Pulse response of the quality deck
+Pulse response of the quality and drift decks
    The quality deck took Q from an AC sweep of the band-pass output, which needs ngspice's DC solve
    of the running state. At Q = 4 that solve had failed at fast_cold, -40 C, and in seven of ten
    mismatch samples. With the wider LP fold of Low-pass output room it failed at all four corners,
@@ -937,6 +976,14 @@ Pulse response of the quality deck
    the cells of commit 775f758, q_error_1 is met at every corner (6.01 % worst, at fast_cold) and
    q_error_4 is missed at fast_cold with 28.4 %, while the mismatch samples give Q1 errors up to
    22.4 % and Q4 errors up to 63.0 % (``signoff sim signoff/leef.toml quality``).
+
+   The drift deck then lost its operating point at fast_cold with the LP fold of Low-pass output
+   room (``signoff sim signoff/leef.toml drift``), the first of its three AC sweeps at 27, -40 and
+   85 C. It now wakes the filter and applies the same pulse once at each temperature, and takes
+   f0 from the band-pass peak of each response at 120 points a decade. On the cells of that fix
+   it gives 1.33 % at typical, 1.68 % at slow_hot and slow_cold and 1.11 % at fast_cold, where the
+   AC deck had given 1.29 % and 1.64 % at the first three; its f0 values lie 0.2 % above those of
+   the AC sweep. Both decks share ``bench/pulse.spice``.
 
 Mismatch samples of the quality bench
    Three of ten samples gave no Q in the first circuit. The Q = 4 sweep altered the qsel pins while

@@ -188,11 +188,12 @@ def peak_frequency(frequency, values, name="response"):
     return float(frequency[index] * math.exp(-slope / (2 * curvature)))
 
 
-def drift(table):
-    """f0 at -40, 27 and 85 C from the band-pass peak, and the largest shift from 27 C."""
-    frequency = table.scale
-    f0 = {label: peak_frequency(frequency, table.complex(f"bp_{label}"), f"bp_{label}")
-          for label in ("m40", "27", "85")}
+def drift(tables):
+    """f0 at -40, 27 and 85 C from the band-pass peak of three pulse runs, and the largest shift from 27 C."""
+    f0 = {}
+    for label, table in zip(("m40", "27", "85"), tables):
+        frequency, values = pulse_response(table, f"bp_{label}", f"src_{label}", per_decade=120)
+        f0[label] = peak_frequency(frequency, values, f"bp_{label}")
     shift = max(abs(f0[label] - f0["27"]) for label in ("m40", "85"))
     return {
         "f0_m40_mhz": f0["m40"] / 1e6,
@@ -202,7 +203,7 @@ def drift(table):
     }
 
 
-def pulse_response(table, output, source):
+def pulse_response(table, output, source, per_decade=40):
     """Complex response of `output` to `source` from one current pulse, on a log grid.
 
     The source is zero but for one short pulse, and the record runs on until
@@ -210,8 +211,8 @@ def pulse_response(table, output, source):
     pulse to the end, less the straight line through its means over the tenth
     of the window before the pulse and over the last tenth, which removes what
     is left of the settling before the pulse. The ratio of the Fourier
-    integrals of output and source is the response at 40 points a decade from
-    4/T to 60/T, where T is the window. Both integrals are taken on one
+    integrals of output and source is the response at 40 points a decade (or
+    per_decade) from 4/T to 60/T, where T is the window. Both integrals are taken on one
     uniform grid, the output from a cubic spline and the source linearly, as
     ngspice steps a PWL source.
     """
@@ -245,7 +246,7 @@ def pulse_response(table, output, source):
                            f"so it is not settled")
 
     applied = np.interp(grid, time, drive)
-    frequency = np.geomspace(4 / window, 60 / window, int(round(40 * math.log10(15))) + 1)
+    frequency = np.geomspace(4 / window, 60 / window, int(round(per_decade * math.log10(15))) + 1)
     phase = np.exp(-2j * np.pi * np.outer(frequency, grid - start))
     source_spectrum = phase @ applied
     if not np.all(np.abs(source_spectrum) > 1e-3 * np.abs(source_spectrum[0])):
@@ -547,10 +548,12 @@ def _parser():
     parser = _Parser(prog="python3 -m leef.measure", description="Figures of the LEEF testbenches.")
     commands = parser.add_subparsers(dest="command", required=True, metavar="SUBCOMMAND")
 
-    for name, about in (("response", "f0, Q, gain and shape error of the five outputs"),
-                        ("drift", "f0 drift over temperature")):
-        command = commands.add_parser(name, help=about)
-        command.add_argument("file")
+    command = commands.add_parser("response", help="f0, Q, gain and shape error of the five outputs")
+    command.add_argument("file")
+
+    command = commands.add_parser("drift", help="f0 drift over temperature from pulse responses")
+    command.add_argument("file", help="the -40 C run")
+    command.add_argument("more", nargs=2, help="the 27 C and 85 C runs")
 
     command = commands.add_parser("quality", help="Q error at the Q = 1 and 4 settings from pulse responses")
     command.add_argument("file", help="the Q = 1 run")
@@ -615,20 +618,19 @@ def _run(arguments):
         for path, value, vector, time in peaks:
             print(f"vce peak {value:.4g} V at {time * 1e6:.4g} us, {device_name(vector)}, in {path}", file=sys.stderr)
         return figures
-    if arguments.command == "quality":
-        tables = [read_wrdata(path) for path in (arguments.file, arguments.other)]
+    if arguments.command in ("quality", "drift"):
+        paths = [arguments.file, arguments.other] if arguments.command == "quality" else [arguments.file, *arguments.more]
+        tables = [read_wrdata(path) for path in paths]
         for table in tables:
             if table.scale_name != "time":
                 raise DataError(f"{table.path}: scale is {table.scale_name}, expected time")
-        return quality(tables)
+        return quality(tables) if arguments.command == "quality" else drift(tables)
     table = read_wrdata(arguments.file)
     expected = "time" if arguments.command in ("thd", "settle") else "frequency"
     if table.scale_name != expected:
         raise DataError(f"{arguments.file}: scale is {table.scale_name}, expected {expected}")
     if arguments.command == "response":
         return response(table)
-    if arguments.command == "drift":
-        return drift(table)
     if arguments.command == "loop":
         if arguments.ops:
             difference, node = largest_difference(*(read_op_raw(path) for path in arguments.ops))
@@ -653,7 +655,7 @@ def main(argv=None):
         figures = _run(arguments)
     except (DataError, FitError, NetlistError) as error:
         message = str(error)
-        inputs = [arguments.file] + [getattr(arguments, "other", None) or ""]
+        inputs = [arguments.file, getattr(arguments, "other", None) or "", *(getattr(arguments, "more", None) or [])]
         if not any(path and message.startswith(path) for path in inputs):
             message = f"{arguments.file}: {message}"
         print(f"measure {arguments.command}: {message}", file=sys.stderr)

@@ -131,11 +131,9 @@ def test_notch_depth_of_shallow_notch(tmp_path, capsys):
 
 @pytest.mark.parametrize("cold, hot, worst", [(9.6e6, 10.2e6, 4.0), (9.9e6, 10.5e6, 5.0)])
 def test_drift_takes_worst_end(tmp_path, capsys, cold, hot, worst):
-    frequency = sweep(1e6, 1e8, 100)
-    vectors = {f"bp_{label}": GAIN * biquad(frequency, f0, 2.0, "bp")
-               for label, f0 in (("m40", cold), ("27", F0), ("85", hot))}
-    write_wrdata(tmp_path / "drift.txt", "frequency", frequency, vectors)
-    result = figures("drift", tmp_path / "drift.txt", capsys=capsys)
+    paths = [pulse_file(tmp_path / f"{label}.txt", label, f0, 2.0)
+             for label, f0 in (("m40", cold), ("27", F0), ("85", hot))]
+    result = figures("drift", *paths, capsys=capsys)
     assert result["f0_m40_mhz"] == pytest.approx(cold / 1e6, rel=1e-3)
     assert result["f0_27_mhz"] == pytest.approx(F0 / 1e6, rel=1e-3)
     assert result["f0_85_mhz"] == pytest.approx(hot / 1e6, rel=1e-3)
@@ -302,11 +300,9 @@ def test_zero_response_fails(tmp_path, capsys):
 
 
 def test_drift_peak_at_sweep_edge_fails(tmp_path, capsys):
-    frequency = sweep(1e6, 1e8, 40)
-    vectors = {f"bp_{label}": biquad(frequency, f0, 2.0, "bp")
-               for label, f0 in (("m40", 10e6), ("27", 10e6), ("85", 5e5))}
-    write_wrdata(tmp_path / "drift.txt", "frequency", frequency, vectors)
-    assert "edge of the sweep" in fails("drift", tmp_path / "drift.txt", capsys=capsys)
+    paths = [pulse_file(tmp_path / f"{label}.txt", label, f0, q)
+             for label, f0, q in (("m40", 10e6, 2.0), ("27", 10e6, 2.0), ("85", 1.5e6, 0.5))]
+    assert "edge of the sweep" in fails("drift", *paths, capsys=capsys)
 
 
 def test_short_thd_record_fails(tmp_path, capsys):
