@@ -4,10 +4,10 @@ Cases outside the locked rows
 Some cases from the plan review reach no locked row, and some checks of the benches themselves
 are worth keeping. Each is a bench of ``bench/cases/cases.toml`` with a make target, run at one
 corner (``CORNER=typical`` by default), and its result is written here, failures too. Every run
-below is ``signoff sim bench/cases/cases.toml BENCH --corner typical``. The five benches of
-``make cases`` ran on commit 407eb5f, with the 0.5 pF Y-shift bypass. start_a, start_b,
-power_blocks and drift_parts ran on commit 0026915. They read the operating point only, and the
-one change to the cells since, the bypass capacitor, carries no DC current.
+below is ``signoff sim bench/cases/cases.toml BENCH --corner typical``. q_fsel0, q_fsel15, start_a,
+start_b and power_blocks ran on commit 637a7f0, with the wider LP fold of CCCII2. The other three
+benches of ``make cases`` ran on commit 407eb5f, with the 0.5 pF Y-shift bypass, and drift_parts
+on commit 0026915.
 
 .. list-table::
    :header-rows: 1
@@ -20,18 +20,20 @@ one change to the cells since, the bypass capacitor, carries no DC current.
      - the running operating point solved from ``bench/start.spice`` and again from a second,
        different rule set (``bench/cases/start_b.spice``: VBE 0.85 V, vref and vgnd at vdd/3,
        v1 and v2 0.1 V either side of it, bias-ready left to the circuit)
-     - on commit 42ca512 (PTAT core 4:32) the largest difference over every node is 2.2e-6 mV (at
-       the internal collector of CCCII2's LP pair), so the running state does not depend on the
-       starts; both runs give vgnd = 1.0419 V. Before, with the 1:8 core, 7.4e-7 mV and 1.0423 V.
+     - on commit 637a7f0 the largest difference over every node is 1.2e-6 mV (at the internal
+       collector of CCCII2's LP pair), so the running state does not depend on the starts; both
+       runs give vgnd = 1.0419 V. On commit 42ca512, with the PTAT core 4:32 and the narrower LP
+       fold, 2.2e-6 mV.
    * - q_fsel0 (``make cases``)
      - Q at Ib1/Ia1 = 1 and 4 with fsel = 0 (Io = Iptat/6), so that Rz, the resistor in series with
        C2, is checked at the lowest code
-     - Q = 1.065 (6.5 % high) and Q = 4.449 (11.2 % high). On commit 0026915, with the 1 pF
-       bypass, they were 1.043 and 4.113.
+     - Q = 1.096 (9.6 % high) and Q = 4.826 (20.6 % high), from the band-pass pulse response. The
+       AC sweep on commit 775f758, before the LP fold change, gave 1.0895 and 4.760, and the pulse
+       deck on those cells 1.0905 and 4.756.
    * - q_fsel15 (``make cases``)
      - the same at fsel = 15 (Io = 2.67 Iptat)
-     - Q = 0.990 (1.0 % low) and Q = 4.586 (14.6 % high). On commit 0026915 they were 0.951
-       and 4.049.
+     - Q = 0.982 (1.8 % low) and Q = 5.468 (36.7 % high). The AC sweep on commit 775f758 gave 0.979
+       and 5.434, and the pulse deck on those cells 0.984 and 5.481.
    * - overload (``make cases``)
      - an input of 4 Io1 held while en goes 1, 0, 1, then the LP settling after the second edge
      - LP settles within 2 % 0.86 us after the second edge. The input pin stays at vgnd through
@@ -57,8 +59,8 @@ one change to the cells since, the bypass capacitor, carries no DC current.
    * - power_blocks (``make power_blocks``)
      - supply current of each block of the running filter at the 10 MHz setting, from a copy of the
        core in the deck with one vdd net a block
-     - in uA: PTAT 3.91, bias 8.24, vgnd buffer 16.93, CCCII1 24.13, CCCII2 15.29, CCCII3 16.90,
-       and 13 pA for the nine level shifters together; the blocks add up to 85.41 uA, the whole
+     - in uA: PTAT 3.69, bias 8.23, vgnd buffer 16.91, CCCII1 24.11, CCCII2 20.10, CCCII3 16.88,
+       and 13 pA for the nine level shifters together; the blocks add up to 89.92 uA, the whole
        vdd current of the deck
    * - drift_parts (``make drift_parts``)
      - Iptat, its resistor, the Io copies and the push currents at -40, 27 and 85 C

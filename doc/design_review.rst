@@ -174,6 +174,9 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
        decks select the sparse solver with gmin stepping straight away and the wake deck the sparse
        solver with its plain first iteration (Design failures, sections Operating point at
        fast_cold and Low-pass THD over mismatch samples). These are solver settings; no shunt or gmin option is set.
+       The thd, quality and drift decks solve no running point: they wake the filter from a supply
+       ramp, and the quality and drift decks take the band-pass response from a current pulse
+       (Design failures, section Pulse response of the quality and drift decks).
      - no note "an operating point converged only by ngspice's transient fallback" in the whole run;
        every running deck prints vgnd_v; ``make start`` solves the running state from a second rule
        set (``bench/cases/start_b.spice``), results in Cases outside the locked rows
@@ -251,3 +254,8 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
      - serious
      - The LP fold has 2 Io of room, its common gate long enough to keep Q.
      - row lp_thd_mismatch_20
+   * - 11
+     - The results named no input source, though Q and shape depend on its capacitance to vss.
+     - minor
+     - The README states the source and load of every figure.
+     - README, Results

@@ -45,6 +45,13 @@ of MOS bias units chosen by the pins. The cell is `leef_xstage`.
 
 ## Results
 
+Every figure is taken with iin driven from a current source of 1 MOhm to vgnd and 50 fF to vss,
+and each output loaded by the X input of a following stage (`bench/fixture.spice`). With less
+capacitance from the source to vss, Q at Ib1/Ia1 = 4 and the shape error are higher: with 500 kOhm
+and 100 fF to vgnd and nothing to vss, hand runs of the quality and response decks at typical on
+commit 637a7f0 gave Q errors of 6.12 % and 25.3 % and a shape error of 9.84 %, against 4.66 %,
+23.3 % and 6.18 % with the bench source.
+
 From `.ci/run` on a clean clone of commit f8143af with an empty HOME: the whole sign-off
 (`signoff run signoff/leef.toml`), which with the rest of CI took 1390 s on eight cores, at the four
 corners and over the fixed-seed mismatch samples. The table is copied from `spec/table.md` of that
@@ -97,21 +104,21 @@ netlist.
 ## Supply current by block
 
 From `make power_blocks` (`signoff sim bench/cases/cases.toml power_blocks --corner typical`) on
-commit 0026915, at the 10 MHz setting (fsel = 5, Q = 1) with a copy of the core in the deck that has
+commit 637a7f0, at the 10 MHz setting (fsel = 5, Q = 1) with a copy of the core in the deck that has
 one vdd net a block.
 
 | Block | Current (uA) |
 |---|---|
-| leef_ptat | 3.91 |
-| leef_bias | 8.24 |
-| leef_vgnd | 16.93 |
-| leef_cccii1 | 24.13 |
-| leef_cccii2 | 15.29 |
-| leef_cccii3 | 16.90 |
+| leef_ptat | 3.69 |
+| leef_bias | 8.23 |
+| leef_vgnd | 16.91 |
+| leef_cccii1 | 24.11 |
+| leef_cccii2 | 20.10 |
+| leef_cccii3 | 16.88 |
 | leef_ls, nine together | 0.000013 |
-| all, the whole vdd current | 85.41 |
+| all, the whole vdd current | 89.92 |
 
-At 3.3 V this is 0.282 mW against the 0.35 mW of the power row.
+At 3.3 V this is 0.297 mW against the 0.35 mW of the power row.
 
 ## Use
 
