@@ -211,10 +211,10 @@ def pulse_response(table, output, source, per_decade=40):
     pulse to the end, less the straight line through its means over the tenth
     of the window before the pulse and over the last tenth, which removes what
     is left of the settling before the pulse. The ratio of the Fourier
-    integrals of output and source is the response at 40 points a decade (or
-    per_decade) from 4/T to 60/T, where T is the window. Both integrals are taken on one
-    uniform grid, the output from a cubic spline and the source linearly, as
-    ngspice steps a PWL source.
+    integrals of output and source is the response at per_decade points a
+    decade from 4/T to 60/T, where T is the window. Both integrals are taken
+    on one uniform grid, the output from a cubic spline and the source
+    linearly, as ngspice steps a PWL source.
     """
     time = table.scale
     drive, out = table.real(source), table.real(output)
