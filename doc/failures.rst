@@ -778,7 +778,7 @@ Cause
    the cells of commit e2ccf30 (``signoff sim signoff/leef.toml thd``, with the deck started from
    a supply ramp as described below) it was missed in four: samples 10, 14 and 19 gave -8.0,
    -9.7 and -8.0 dBc, and sample 11 gave -34.9 dBc. In the first three the LP output sat at
-   -0.96, -0.85 and -0.90 uA and the 0.4 uA input moved it by a few percent.
+   -0.96, -0.85 and -0.90 uA, and the 0.4 uA input moved it by about a third as much, clipped.
 
    CCCII2's LP copy is a push pair on the Y shift of xqm, with its emitters on vgnd, folded
    through five PMOS units (2.5 Io) into the common gate xmlg, and the pin gives Io/2 back to
@@ -847,8 +847,8 @@ Attempts
 What is left
    The row lp_thd_mismatch_20 is still missed, in four of the twenty new samples, none of them by
    the LP copy. In samples 10, 14 and 19 (-32.8, -27.8 and -32.8 dBc) the LP output rests at
-   -1.44, -1.48 and -1.14 uA, and with a peak of about 0.5 uA it passes the -1.6 uA that the following
-   stage of the bench can take, two leef_xstage whose folds have Io/2 of room each. That stage
+   -1.44, -1.48 and -1.14 uA, and with a peak of about 0.5 uA it passes the -1.6 uA that the
+   following stage of the bench can take, two leef_xstage whose folds have Io/2 of room each. That stage
    clips, and H3 to H5 rise to between -32 and -42 dBc. In sample 11 (-33.7 dBc) ix2 rests at
    -0.97 Io2, which leaves xqm a rest of 1.03 Io2 and the larger second harmonic of the loop.
 
@@ -868,9 +868,8 @@ Deck
    ``uic`` from a supply ramp over 1 us and an enable edge at 1.5 us, and takes its window from 3
    to 7 us. With 5 ns steps and a window from 4 to 8 us, the ramp gave the THD and LP offset of
    the solved operating point to the fourth digit in the four runs compared (nominal and samples
-   1, 3 and 4, with the eight-unit LP fold of the fix below). At slow_cold
-   the ramp then stopped in the PTAT core on a time step that was too small, which 3 ns and 2 ns
-   steps pass. The deck takes 2 ns, as the startup and wake decks do, and runs in about 45 s. Over
+   1, 3 and 4, with the LP fold of attempt 1 below). At slow_cold the ramp then stopped in the PTAT
+   core on a time step that was too small, which 3 ns and 2 ns steps pass. The deck takes 2 ns, as the startup and wake decks do, and runs in about 45 s. Over
    the eighteen samples that solved both ways, the two decks differ by at most 0.11 dB.
 
 Benches
@@ -947,8 +946,8 @@ Pulse response of the quality and drift decks
    the source current at 40 points a decade. It refuses a record that moves by more than 1 % of
    its answer before the pulse or at the end. The fit of the band-pass biquad over f0/2 to 2 f0
    is the one the AC deck used. Times scale with 6/(fsel + 1). Hand runs at typical on the cells
-   of commit 775f758, against the AC sweep (Q1 1.0434, Q4 4.9207), the first three with the pulse at
-5 us:
+   of commit 775f758, against the AC sweep (Q1 1.0434, Q4 4.9207), the first three with the pulse
+   at 5 us:
 
    .. list-table::
       :header-rows: 1
