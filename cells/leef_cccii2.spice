@@ -38,7 +38,7 @@ xc2a2 ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * -ix2 to the LP pin: a push pair and fold on the Y shift of the stage above
 * The pair rests at 2 Io + ix2 times its area ratio to the pair of xqm, and under mismatch the DC
 * part of ix2 spreads over about +-0.9 Io. The fold gives 2 Io of room above that rest, so the LP
-* copy follows ix2 until the npn line of xqm cuts off.
+* copy follows ix2 until the npn line that xqm feeds cuts off.
 xqla fl am vgnd vss npn13G2 Nx=1 selft=0
 xqlb fl am vgnd vss npn13G2 Nx=1 selft=0
 xmlxa1 vgnd nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -53,7 +53,7 @@ xmlfc1 fl pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 xmlfc2 fl pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlfc3 fl pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlfc4 fl pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlg ilp vcl fl vdd sg13_hv_pmos w=2u l=1.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long: at 2 Io it keeps the gm that 0.45 um had at Io/2, since the swing of fl reaches the v2 loop
+xmlg ilp vcl fl vdd sg13_hv_pmos w=2u l=1.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long: the swing of fl reaches the v2 loop, and with 0.45 um at 2 Io the Q = 4 error rose 1.8 points
 xcbl fl ilp cap_cmim w=25.8u l=25.8u
 xcl1 ilp nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ four units take back the 2 Io rest
 xcl2 ilp nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
