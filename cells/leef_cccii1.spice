@@ -45,8 +45,13 @@ xqv2 v1 vgnd v2 av2 fv2 vcl nb pb vdd vss leef_xstage
 xcv2 v2 nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ takes back the Io/2 rest of the fold
 
 * -k1 ix1 into C1
+* No loop holds the push rest of the damping stage and its BP and HP copies. It follows the VBE
+* match of their Y shift to xqv2, which the npn area mismatch moves by about k1 Io/3 (one sigma),
+* so each fold has a sixth unit and each output a second sink, and the output rests at k1 Io.
 xqd v1 vgnd v1 ad fd vcl nk pk vdd vss leef_xstage
-xcd v1 nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdf fd pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ sixth fold unit
+xcd1 v1 nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ two units take back the output rest
+xcd2 v1 nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * -k1 ix1 to the BP pin: a push pair and fold on the Y shift of the damping stage
 xqba fb ad vgnd vss npn13G2 Nx=1 selft=0
@@ -59,10 +64,12 @@ xmbfa1 fb pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbfa2 fb pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbfb1 fb pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbfb2 fb pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbfc fb pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbfc1 fb pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbfc2 fb pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbg ibp vcl fb vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbb fb ibp cap_cmim w=25.8u l=25.8u
-xcb ibp nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcb1 ibp nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcb2 ibp nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * -k1 ix1 to the HP pin, the same again
 xqha fh ad vgnd vss npn13G2 Nx=1 selft=0
@@ -75,10 +82,12 @@ xmhfa1 fh pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhfa2 fh pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhfb1 fh pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhfb2 fh pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhfc fh pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhfc1 fh pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhfc2 fh pk vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhg ihp vcl fh vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbh fh ihp cap_cmim w=25.8u l=25.8u
-xch ihp nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xch1 ihp nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xch2 ihp nk vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * C1 and its short
 xc1 v1 vgnd cap_cmim w=36.5u l=36.5u  $ 2 pF

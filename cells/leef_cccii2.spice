@@ -20,25 +20,38 @@ xoffnb nb enb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.
 xoffpb pb en vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * +ix2 into C1 and to the HP pin through an npn line
+* Under mismatch the DC part of ix2 spreads by about Io/3 (one sigma), mostly from the VBE match
+* of the damping stage of CCCII1 to xqv2, which the balance of C1 leaves to xqm. The line rests
+* at 2 Io, so it carries the tone on top of that spread without cutting off.
 xqm v2 vgnd d am fm vcl nb pb vdd vss leef_xstage
-xmfm fm pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fold to 3 Io, so the npn line rests at Io for speed
-xqd d d ed vss npn13G2 Nx=1 selft=0  $ carries Io - ix2
-xred ed vss vss rppd w=0.5u l=60u  $ about 31 kOhm, gm RE near 2
+xmfm1 fm pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ three units: the fold takes 4 Io
+xmfm2 fm pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfm3 fm pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqd d d ed vss npn13G2 Nx=1 selft=0  $ carries 2 Io - ix2
+xred ed vss vss rppd w=0.5u l=60u  $ about 31 kOhm, gm RE near 4, so the replicas rest on rppd more than on npn areas
 xqo1 v1 d e1 vss npn13G2 Nx=1 selft=0  $ unity replicas; Vce is the pin level, about vgnd
 xre1 e1 vss vss rppd w=0.5u l=60u
 xce1 e1 vss cap_cmim w=4.47u l=4.47u  $ 30 fF lead on the line pole, so HP keeps pace with LP
 xqo2 ihp d e2 vss npn13G2 Nx=1 selft=0
 xre2 e2 vss vss rppd w=0.5u l=60u
 xce2 e2 vss cap_cmim w=4.47u l=4.47u
-xc1a1 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ Io given back
+xc1a1 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2 Io given back
 xc1a2 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc1a3 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc1a4 v1 pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc2a1 ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc2a2 ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc2a3 ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc2a4 ihp pb vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* HP pin held at vgnd until bias-ready. In a second wake at slow_cold, with vgnd still near vss
+* and the npn line still off, the pin rose without the tie and lifted the HP fold of CCCII1 to
+* 1.5 V Vce.
+xsh ihp rdyb vgnd vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * -ix2 to the LP pin: a push pair and fold on the Y shift of the stage above
-* The pair rests at 2 Io + ix2 times its area ratio to the pair of xqm, and under mismatch the DC
-* part of ix2 spreads over about +-0.9 Io. The fold gives 2 Io of room above that rest, so the LP
-* copy follows ix2 until the npn line that xqm feeds cuts off.
+* The pair rests at 2 Io + ix2 times its area ratio to the pair of xqm. The fold gives 2 Io of
+* room above that rest, for the DC spread of ix2 and of the ratio.
 xqla fl am vgnd vss npn13G2 Nx=1 selft=0
 xqlb fl am vgnd vss npn13G2 Nx=1 selft=0
 xmlxa1 vgnd nb vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

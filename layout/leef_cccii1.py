@@ -202,7 +202,7 @@ TOP_ROW = array("p", "pk", "pk2 nk pk1 pk pk2 pk2 pk pk1 nk pk2") \
     # xqv2: common gate and fold bypass
     mos("p", "v2 vcl fv2", **SHORT),
     cap("fv2 v2", 25.8, ring=True),
-] + array("p", "pk", "fb fh fd fb fh fd ad fb fh fd ad fb fh fd fb fh fd") + [
+] + array("p", "pk", "fb fh fd fb fh fd ad fb fh fd fd fh fb ad fd fh fb fd fh fb") + [
     # xqd, BP and HP: common gates and fold bypasses
     mos("p", "v1 vcl fd", **SHORT),
     cap("fd v1", 25.8, ring=True),
@@ -238,7 +238,7 @@ BOTTOM_ROW = array("n", "nb", "vgnd kn v1 pn vgnd nb v2 nb vgnd pn v1 kn vgnd") 
     npn("fb ad vgnd"),
     npn("fd ad vgnd"),
     cap("ad v1", 18.2, ring=True),
-] + array("n", "nk", "vgnd ibp vgnd v1 vgnd vgnd nk vgnd vgnd v1 vgnd vgnd nk vgnd vgnd v1 vgnd ihp vgnd") + [
+] + array("n", "nk", "vgnd ibp vgnd v1 ihp vgnd vgnd nk vgnd vgnd v1 v1 vgnd vgnd nk vgnd vgnd ihp v1 vgnd ibp vgnd") + [
     # C1 and power-down holds
     cap("v1 vgnd", 36.5),
     mos("n", "io enb vss", **OFF),
