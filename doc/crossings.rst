@@ -67,7 +67,9 @@ steps of 5 ns; commit 3599458 then took it to 2 ns for the sign-off corner fast_
 crossings were not run again on that change, nor after the PTAT core went from 1:8 to 4:32 and the
 wake and standby decks changed their solver settings (Design failures, Low-pass THD over mismatch
 samples), nor after the quality deck moved to a pulse response and CCCII2's LP fold was widened
-(Design failures, Pulse response of the quality and drift decks, and Low-pass output room).
+(Design failures, Pulse response of the quality and drift decks, and Low-pass output room), nor
+after CCCII2's npn line went to 2 Io and the damping folds of CCCII1 got their sixth unit (Room of
+the npn line and the damping folds).
 Limits are those of the sign-off rows. The earlier
 run on commit 3f6cb51, before the wake release, the CCCII3 leads, the fold ties of CCCII2 and the
 solver change, is given in brackets where it differs.

@@ -253,9 +253,15 @@ logs and responses were read (F1 to F4); the repair plan was then read against t
      - Under mismatch CCCII2's LP pair took its whole fold, holding LP near -0.9 uA.
      - serious
      - The LP fold has 2 Io of room, its common gate long enough to keep Q.
-     - row lp_thd_mismatch_20
+     - row lp_thd_mismatch_80
    * - 11
      - The results named no input source, though Q and shape depend on its capacitance to vss.
      - minor
      - The README states the source and load of every figure.
      - README, Results
+   * - 12
+     - Under mismatch CCCII2's npn line, resting at Io, cut off beyond the THD row's twenty samples.
+     - serious
+     - The line rests at 2 Io, CCCII1's damping folds have k1 Io of room, and the HP pin waits at
+       vgnd for bias-ready.
+     - row lp_thd_mismatch_80

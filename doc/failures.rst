@@ -859,7 +859,8 @@ What is left
    given Q, emitter degeneration does not reduce it, because the transconductance is fixed, and
    more devices reduce it only as the square root of their count at a capacitance that moves Q
    (Mismatch of Q, attempts 2 and 3). A smaller spread needs a correction of the DC balance of C1,
-   which the specification does not ask for, so the row stays in ``signoff/pending``.
+   which the specification does not ask for, so the row stays in ``signoff/pending``. Eighty
+   samples then reached CCCII2's npn line (Room of the npn line and the damping folds).
 
 Deck
    The thd deck solved the running operating point and ran from it. On KLU that solve failed in
@@ -871,6 +872,71 @@ Deck
    1, 3 and 4, with the LP fold of attempt 1 below). At slow_cold the ramp then stopped in the PTAT
    core on a time step that was too small, which 3 ns and 2 ns steps pass. The deck takes 2 ns, as the startup and wake decks do, and runs in about 45 s. Over
    the eighteen samples that solved both ways, the two decks differ by at most 0.11 dB.
+
+Room of the npn line and the damping folds
+------------------------------------------
+
+Cause
+   The THD row was widened from twenty samples to eighty (lp_thd_mismatch_80), because twenty
+   kept the DC part of ix2 between -0.86 and +0.51 Io2. On the cells of commit 9ab7fae
+   (``signoff sim signoff/leef.toml thd --corner typical``) twelve of the eighty were missed. In
+   samples 55 and 78 (-23.0 and -8.5 dBc, LP resting at -1.19 and -1.91 uA) CCCII2's npn line cut
+   off on one half of the tone. xqm folded 3 Io, so the line rested at Io - ix2, and a DC part of
+   ix2 near +0.8 Io2 left it less room than the 0.25 Io1 peak. Copies of the two sample decks with
+   xmfm three times as wide and the give-back pairs twice as wide, which keeps the random draws,
+   gave -43.6 dBc for sample 55 and -29.9 dBc for sample 78 (hand runs, typical), where LP then
+   rested at -1.55 uA, past what the bench's following stage takes.
+
+Attempts
+   Each was run with ``signoff sim signoff/leef.toml thd --corner typical`` over the eighty
+   samples and with the quality and response decks at typical and fast_cold. Added devices move
+   the random draws, so each run has new samples.
+
+   1. The npn line at 2 Io: three fold units in xmfm (4 Io) and four give-back units each on v1
+      and on the HP pin. The emitter resistors stay at 31 kOhm, so gm RE is near 4. Six samples
+      of eighty missed, none by the line. Node voltages of copies of samples 14, 47 and 78 showed
+      the fold of CCCII1's damping stage (fd) at 1.10 to 1.41 V against 1.69 V, and in sample 47
+      the BP and HP folds as well: the damping push pair took the whole fold. Samples 70 and 71
+      (-33.1 and -34.2 dBc, LP at +1.49 and +1.41 uA) gave a second harmonic alone, and in
+      sample 19 (-33.2 dBc) LP reached -2.04 uA, past the -1.6 uA that the following stage takes. The faster line lowered the Q errors at typical from 4.66 %
+      and 23.35 % to 2.37 % and 12.19 %, and at fast_cold to 3.82 % and 17.18 %. The shape error
+      at typical rose from 6.18 % to 6.40 %, and leads of 20 and 45 fF in place of 30 fF gave
+      6.38 % and 6.46 %. The supply rose by 3 Io2, to 94.75 uA.
+   2. Attempt 1 with a sixth fold unit and a second output sink for the damping stage and its BP
+      and HP copies, so that each output rests at k1 Io instead of k1 Io/2. Copies of samples 14,
+      47 and 78 of attempt 1 with those units made by width gave -44.1, -44.1 and -42.7 dBc
+      (nominal -41.0 dBc). As units in the schematic and the layout of CCCII1, six of eighty new
+      samples missed. In sample 17 (-29.1 dBc) LP rested at -2.09 uA, the following stage clipped
+      and the HP fold of CCCII1 fell to 1.17 V. The other five (8, 24, 32, 62 and 68, -32.9 to
+      -34.6 dBc, LP at +0.50 to +1.57 uA) gave a second harmonic alone. Q errors 3.04 % and
+      12.99 % at typical and 4.67 % and 18.18 % at fast_cold, shape error 6.75 % at typical and
+      9.03 % at fast_cold, power 0.3206 mW.
+
+   The second wake of the wake deck at slow_cold then drove ``xc1.xqha`` to 1.498 V at 4.49 us,
+   over the 1.2 V of vce_enable_edges (1.381 V with attempt 1 alone, 1.072 V before). vgnd was
+   still at 10 to 50 mV there, the HP pin rose to 1.28 V and lifted the HP fold with it, and
+   CCCII2's npn line, which takes back the give-back that attempt 1 doubled, was still off (d at
+   0.1 to 0.2 V). Fix: an NMOS switch holds the HP pin at vgnd until bias-ready, as the C1 short
+   holds v1. The wake deck then gave peaks of 1.055 to 1.084 V and settling of 0.80 to 1.06 us at
+   the four corners, and the standby deck 4.98 nA at fast_cold and 85 C.
+
+   Fix: attempt 2 with the HP pin tie. The variant ``fold_margin.toml`` of Operating point of
+   single mismatch samples is now in the cells and was removed.
+
+What is left
+   On the cells of the fix, four of eighty samples miss (``signoff sim signoff/leef.toml thd
+   --corner typical``), none by a cut-off. Samples 16, 36 and 62 (-34.2, -34.2 and -34.5 dBc, LP
+   at +1.20, +0.98 and +1.14 uA) give a second harmonic alone. A copy of samples 16 and 36 with an
+   ideal 1.2 uA drawn from v1 to vss, which moves the DC part of ix2 back near zero and leaves
+   every device as drawn, gives -41.6 dBc in both. So the harmonic comes from the low rest that
+   a negative DC part of ix2 leaves xqm. In sample 47 (-28.9 dBc) LP rests at -2.03 uA and swings
+   to -2.51 uA, and the following stage of the bench, which takes -1.6 uA, clips. The same copy
+   with -2.0 uA gives -35.6 dBc.
+
+   The rest of xqm is 2 Io2, because its Rx = VT/(2 Io2) sets f0. More rest at the same Rx needs
+   emitter degeneration, and a fixed rppd in the emitters would not follow Io across the fsel
+   codes, so Rx and Q would move from code to code. A smaller spread needs the DC correction of
+   the previous section. The row stays in ``signoff/pending``.
 
 Benches
 -------

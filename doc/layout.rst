@@ -6,11 +6,11 @@ through v2, and xqd, the damping stage on C1), the k1 copies to the BP and HP pi
 C1 and its short. ``layout/leef_cccii1.py`` places it from the kit's own cells: the pmosHV, nmosHV,
 cmim, ntap1 and ptap1 PCells, evaluated one at a time, and the npn13G2 cell copied from
 sg13g2_pr.gds, because the kit's npn generator gives GDS that the DRC deck refuses. The script then
-wires the devices and labels the ports. The block is 343 um by 90 um (30,799 um2).
+wires the devices and labels the ports. The block is 353 um by 90 um (31,737 um2).
 
 .. figure:: leef_cccii1_layout.png
 
-   leef_cccii1 as drawn, made by ``make picture`` on commit 63a3cce.
+   leef_cccii1 as drawn, made by ``make picture`` on commit 2b5153a.
 
 Floorplan
 ---------
@@ -41,7 +41,7 @@ meet the npn bases and collectors. From left to right the rows contain:
        common gate and its fold bypass (1 pF)
    * - upper
      - xqd column
-     - pk fold array (folds of xqd and of the BP and HP copies, the Y-shift sources of xqd, 17
+     - pk fold array (folds of xqd and of the BP and HP copies, the Y-shift sources of xqd, 20
        units and 2 dummies), then the common gate and fold bypass of xqd, BP and HP in turn
    * - upper
      - switches
@@ -60,7 +60,7 @@ meet the npn bases and collectors. From left to right the rows contain:
      - xqd's Y-shift device and the push pairs of xqd, BP and HP, its Y-shift bypass (0.5 pF)
    * - lower
      - nk array
-     - the nk diode, the sinks of xqd and of the BP and HP copies, 19 units and 2 dummies
+     - the nk diode, the sinks of xqd and of the BP and HP copies, 22 units and 2 dummies
    * - lower
      - C1 and holds
      - C1 (36.5 um square, 2 pF), the io, nb and nk power-down holds
@@ -109,12 +109,12 @@ end, shorted to its rail. The ratios that set the filter are placed as follows:
   together with the switched pk1 and pk2 units.
 - nb array. Also mirror-symmetric. The single xcv2 unit sits at the centre with the two nb
   diode units beside it, and the pn, kn, v1 and vgnd units are placed in pairs about it.
-- nk array. Mirror-symmetric except for the single ibp and ihp sinks, which take each other's
-  place on the two sides.
+- nk array. Mirror-symmetric, with the two ibp and the two ihp output sinks placed as pairs
+  about the centre like the rest.
 - pb array. Mirror-symmetric, five fv2 fold units alternating with the av2 and pb pairs.
-- pk fold array. The fb, fh and fd folds are interleaved five times, with the two ad units
-  between. This is interdigitated but not common-centroid, because the centroids of fb, fh and fd
-  lie one unit apart.
+- pk fold array. Six units each of fb, fh and fd and the two ad units, in the order
+  fb fh fd fb fh fd ad fb fh fd and its mirror image, so every group has its centroid in the
+  middle.
 - npn. The three push pairs of xqd, BP and HP are placed fd fb fh fh fb fd, so they share one
   centroid. xqv2's pair sits beside its own Y-shift device.
 
@@ -147,7 +147,7 @@ wiring now lies inside the drawn block. The others model the wiring between the 
 Results
 -------
 
-From ``signoff run signoff/cccii1.toml -j 2`` on commit 63a3cce (verdict SIGNOFF PASS), and
+From ``signoff run signoff/cccii1.toml`` on commit 2b5153a (verdict SIGNOFF PASS), and
 ``make rules`` on the same GDS:
 
 .. list-table::
@@ -158,18 +158,19 @@ From ``signoff run signoff/cccii1.toml -j 2`` on commit 63a3cce (verdict SIGNOFF
    * - DRC
      - no violation (antenna and density rules not run)
    * - LVS
-     - 100 devices and 16 ports match
+     - 106 devices and 16 ports match
    * - LU.b and wide-line spacing
      - no violation
    * - Extraction
-     - 685.8 fF of wiring capacitance
+     - 711.2 fF of wiring capacitance
    * - k1 error at qsel = 3 (max 5 %)
-     - 0.81 % typical, 2.38 % slow_hot, 0.81 % slow_cold, 0.01 % fast_cold
+     - 0.79 % typical, 2.34 % slow_hot, 0.81 % slow_cold, 0.02 % fast_cold
    * - Fault drain_via
      - caught by LVS
 
-The extracted loads of the X-stage nodes on that commit are below. The part across the node's own
-bypass (to v1 or v2) does no harm, and the rest goes to vss, vdd, vgnd and the bias lines.
+The extracted loads of the X-stage nodes on that commit are below, summed from the wiring
+capacitors of build/netlist/leef_cccii1.spice. The part across the node's own bypass (to v1 or v2)
+does no harm, and the rest goes to vss, vdd, vgnd and the bias lines.
 
 .. list-table::
    :header-rows: 1
@@ -185,24 +186,24 @@ bypass (to v1 or v2) does no harm, and the rest goes to vss, vdd, vgnd and the b
    * - fv2 (fold of xqv2)
      - 35.2 fF
      - 28.5 fF
-     - 6.7 fF
+     - 6.8 fF
    * - ad (push bases of xqd, BP and HP)
      - 37.3 fF
      - 28.8 fF
      - 8.5 fF
    * - fd (fold of xqd)
-     - 39.5 fF
-     - 32.6 fF
-     - 6.9 fF
+     - 41.9 fF
+     - 34.3 fF
+     - 7.6 fF
    * - v1
-     - 177.9 fF
+     - 182.2 fF
      -
-     - 59.3 fF to vss, 14.0 fF to vgnd
+     - 60.3 fF to vss, 14.2 fF to vgnd
 
 The cccii1 bench at typical (``signoff sim signoff/cccii1.toml cccii1 --corner typical
---samples 0``) gives Rx1 = 8.34 kOhm on the schematic (``--schematic``) and 8.35 kOhm on the
-extracted block. The phase of the v2 transadmittance at 10 MHz is -0.63 degrees on the schematic
-and -0.88 degrees extracted (-3.54 degrees on the first floorplan, commit 519ee1c).
+--samples 0`` on commit 2b5153a) gives Rx1 = 8.34 kOhm on the schematic (``--schematic``) and on
+the extracted block. The phase of the v2 transadmittance at 10 MHz is -0.63 degrees on the
+schematic and -0.89 degrees extracted (-3.54 degrees on the first floorplan, commit 519ee1c).
 
 The whole filter on the extracted block, from ``signoff sim signoff/leef.toml quality --corner
 typical --samples 0`` on commit fbd892a, meets both Q rows at typical. The schematic figures come

@@ -128,8 +128,8 @@ These results came from ``python3 -m pytest -q tests/test_rules.py -rx`` on comm
 Results on the drawn block
 --------------------------
 
-The CCCII1 layout was drawn from ``layout/leef_cccii1.py`` at commit 9ebd8a7, and again at
-commit 63a3cce, into ``build/gds/leef_cccii1.gds``. On both, ``make rules`` gives
+The CCCII1 layout was drawn from ``layout/leef_cccii1.py`` at commits 9ebd8a7, 63a3cce and
+2b5153a into ``build/gds/leef_cccii1.gds``. On each, ``make rules`` gives
 ``lu_b.violations = 0`` and ``wide_space.violations = 0``. The PDK deck, run on the same file with
 the switches of the test::
 
