@@ -60,19 +60,13 @@ ran at ss, 3.0 V and 85 C, and the standby bench ran every crossing at 85 C.
 Results
 -------
 
-All figures come from one ``make crossings`` in the working tree of commit 738164d (the decks on
-KLU, the response and wake decks on the sparse solver with ``noopiter``), with the drawn CCCII1
-extracted (log of the run kept outside the repository). The start-up deck of that run still took
-steps of 5 ns; commit 3599458 then took it to 2 ns for the sign-off corner fast_cold, and the
-crossings were not run again on that change, nor after the PTAT core went from 1:8 to 4:32 and the
-wake and standby decks changed their solver settings (Design failures, Low-pass THD over mismatch
-samples), nor after the quality deck moved to a pulse response and CCCII2's LP fold was widened
-(Design failures, Pulse response of the quality and drift decks, and Low-pass output room), nor
-after CCCII2's npn line went to 2 Io and the damping folds of CCCII1 got their sixth unit (Room of
-the npn line and the damping folds).
-Limits are those of the sign-off rows. The earlier
-run on commit 3f6cb51, before the wake release, the CCCII3 leads, the fold ties of CCCII2 and the
-solver change, is given in brackets where it differs.
+The headroom, quality, vgnd and standby figures come from ``make crossings`` on the cells of
+commit 2b5153a, with CCCII2's npn line at 2 Io and the damping folds of CCCII1 at six units. That
+run was stopped before its startup and wake benches, so the rows of those two benches keep the
+figures of the run of commit 738164d (the decks on KLU, the response and wake decks on the sparse
+solver with ``noopiter``), which were not run again on the 4:32 PTAT core, the pulse decks, the
+wider LP fold or this change. Elsewhere the run of commit 738164d is given in brackets where it
+differs. The logs of both runs are not committed. Limits are those of the sign-off rows.
 
 .. list-table::
    :header-rows: 1
@@ -88,73 +82,72 @@ solver change, is given in brackets where it differs.
      - 1.051 V
      - 1.037 V
    * - headroom (vce_max, 1.2 V), 85 C
-     - no operating point
-     - 1.037 V
-     - 1.055 V
-     - 1.034 V
+     - 1.051 V (no operating point)
+     - 1.036 V (1.037 V)
+     - 1.054 V (1.055 V)
+     - 1.033 V (1.034 V)
    * - quality (q_error_1, 12 %)
-     - 5.70 % (no operating point at Q = 4)
-     - 2.90 % (8.58 %)
-     - 8.17 % (**13.7 %**)
-     - 0.99 % (6.59 %)
+     - 4.42 % (5.70 %)
+     - 1.73 % (2.90 %)
+     - 6.53 % (8.17 %)
+     - 0.00 % (0.99 %)
    * - quality (q_error_4, 25 %)
-     - **28.4 %** (no operating point at Q = 4)
-     - 17.9 % (24.2 %)
-     - **34.7 %** (**43.2 %**)
-     - 13.6 % (19.2 %)
+     - 17.5 % (**28.4 %**)
+     - 8.98 % (17.9 %)
+     - 21.7 % (**34.7 %**)
+     - 5.81 % (13.6 %)
    * - vgnd (vgnd_stability, 45 deg)
-     - 93.1 deg (93.0 deg)
-     - 92.9 deg (92.8 deg)
-     - 92.5 deg (92.4 deg)
+     - 93.0 deg (93.1 deg)
+     - 92.8 deg (92.9 deg)
+     - 92.4 deg (92.5 deg)
      - 93.4 deg
    * - standby at 85 C (standby_current, 100 nA)
-     - 0.25 nA (0.24 nA)
-     - 3.12 nA (3.05 nA)
-     - 0.27 nA (0.26 nA)
-     - 3.86 nA (3.78 nA)
-   * - startup, least Iptat at -40 and 85 C (startup, 0.6 uA)
+     - 0.26 nA (0.25 nA)
+     - 3.16 nA (3.12 nA)
+     - 0.27 nA
+     - 3.92 nA (3.86 nA)
+   * - startup, least Iptat at -40 and 85 C (startup, 0.6 uA), run of 738164d
      - 1.24 uA
      - 1.25 uA
      - 1.38 uA
      - 1.13 uA
-   * - wake, both input polarities (wake_settle, 1.5 us)
-     - 0.95 and 1.00 us (1.34 and **1.52 us**)
-     - 0.75 and 0.75 us (0.64 and 0.74 us)
-     - 0.75 and 0.76 us (0.85 and 0.89 us)
-     - no power-down operating point (0.81 and 0.90 us)
-   * - wake, peak Vce through en 1, 0, 1 (vce_enable_edges, 1.2 V)
-     - 1.062 V (1.184 V)
-     - 1.044 V (1.060 V)
-     - 1.063 V (1.105 V)
-     - no power-down operating point (1.191 V)
+   * - wake, both input polarities (wake_settle, 1.5 us), run of 738164d
+     - 0.95 and 1.00 us
+     - 0.75 and 0.75 us
+     - 0.75 and 0.76 us
+     - no power-down operating point
+   * - wake, peak Vce through en 1, 0, 1 (vce_enable_edges, 1.2 V), run of 738164d
+     - 1.062 V
+     - 1.044 V
+     - 1.063 V
+     - no power-down operating point
 
-The signal-ground loop, the standby current and the start-up hold at every crossing with wide
-margins. A figure with no bracket beside it was the same in both runs to the digits shown. The
-least start-up current is read over both temperatures of each crossing.
+Every row that ran on commit 2b5153a holds at every crossing. The least start-up current is read
+over both temperatures of each crossing.
 
 What the crossings found
 ------------------------
 
 Operating point at ss, 3.0 V and hot or cold with typical passives
-   The headroom deck at ss, 3.0 V and 85 C finds no operating point, on the sparse solver in the
-   run of commit 3f6cb51 and on KLU in the run of commit 738164d. In the older run dynamic and true
-   gmin stepping and source stepping all failed, and a 1 pS shunt on every node (``rshunt=1e12``)
-   solved it; at fast_cold the same shunt did not (Design failures, section Operating point at
-   fast_cold), and the shunt is not used. At ss_cold the quality deck now solves at Q = 4 on KLU,
-   and its Q error there, 28.4 %, misses the row. Both stay listed in ``signoff/pending`` under
-   crossings.
+   The headroom deck at ss, 3.0 V and 85 C found no operating point in the runs of commits
+   3f6cb51 (sparse solver) and 738164d (KLU). In the older run dynamic and true gmin stepping and
+   source stepping all failed, and a 1 pS shunt on every node (``rshunt=1e12``) solved it; at
+   fast_cold the same shunt did not (Design failures, section Operating point at fast_cold), and
+   the shunt is not used. On the cells of commit 2b5153a it solves without the shunt.
 
 Q with slow transistors and fast passives
-   At ss_passives_bcs Q is 8.17 % high at Q = 1 and 34.7 % high at Q = 4 (13.7 % and 43.2 % on
-   commit 3f6cb51). Fast passives give a lower Rx and C, so f0 rises and every fixed lag of the
-   conveyors counts for more, while the slow HBT and MOS make those lags longer. The drawn CCCII1
-   already costs 4 and 10 points of Q error at typical against its schematic (Layout of CCCII1),
-   and this crossing adds to it. It is not mended and stays listed in ``signoff/pending``.
+   At ss_passives_bcs Q was 8.17 % high at Q = 1 and 34.7 % high at Q = 4 on commit 738164d
+   (13.7 % and 43.2 % on commit 3f6cb51), and at ss_cold 28.4 % high at Q = 4. Fast passives give
+   a lower Rx and C, so f0 rises and every fixed lag of the conveyors counts for more, while the
+   slow HBT and MOS make those lags longer. The quality deck has since moved to a pulse response,
+   and CCCII2's npn line, whose pole is one of those lags, runs at 2 Io. On the cells of commit
+   2b5153a the two crossings give 21.7 % and 17.5 % at Q = 4.
 
 Wake
-   The wake at ss_cold, 1.52 us on commit 3f6cb51, settles in 0.95 to 1.00 us since bias-ready
+   The wake at ss_cold, 1.52 us on commit 3f6cb51, settled in 0.95 to 1.00 us on commit 738164d,
+   since bias-ready
    waits for the Y-shift replica of CCCII2 and the Io lines are boosted (Design failures, section
    Conveyors). At ff_passives_wcs the wake deck finds no power-down operating point on the sparse
    solver with ``noopiter``, which is the setting that solved it at the four sign-off corners
-   (Design failures, section Power-down operating point of the wake deck at typical). It stays
-   listed in ``signoff/pending`` under crossings.
+   (Design failures, section Power-down operating point of the wake deck at typical). Neither was
+   run on commit 2b5153a, and both stay listed in ``signoff/pending`` under crossings.

@@ -110,21 +110,21 @@ netlist.
 ## Supply current by block
 
 From `make power_blocks` (`signoff sim bench/cases/cases.toml power_blocks --corner typical`) on
-commit 637a7f0, at the 10 MHz setting (fsel = 5, Q = 1) with a copy of the core in the deck that has
+commit 2b5153a, at the 10 MHz setting (fsel = 5, Q = 1) with a copy of the core in the deck that has
 one vdd net a block.
 
 | Block | Current (uA) |
 |---|---|
 | leef_ptat | 3.69 |
 | leef_bias | 8.23 |
-| leef_vgnd | 16.91 |
-| leef_cccii1 | 24.11 |
-| leef_cccii2 | 20.10 |
+| leef_vgnd | 16.90 |
+| leef_cccii1 | 26.52 |
+| leef_cccii2 | 24.93 |
 | leef_cccii3 | 16.88 |
 | leef_ls, nine together | 0.000013 |
-| all, the whole vdd current | 89.92 |
+| all, the whole vdd current | 97.15 |
 
-At 3.3 V this is 0.297 mW against the 0.35 mW of the power row.
+At 3.3 V this is 0.321 mW against the 0.35 mW of the power row.
 
 ## Use
 
