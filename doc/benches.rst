@@ -123,13 +123,15 @@ emitter nets, one for one, and its vector then reads its Vce.
 The fold nodes of CCCII2 and CCCII3 are tied to their Y shifts until bias-ready and pulled to vss
 in power-down (Design failures, Collectors at the enable edges). The HP and BP folds of CCCII1 have
 neither, and vgnd is taken down over tens of ns, so they follow it (Design failures, Falling vgnd at
-the enable edge). Bias-ready waits for a replica of the damping Y shift of CCCII1, and io1 and io2
-are boosted until that replica trips (Design failures, Release on a replica of the damping Y shift,
-and Boost of the Io lines during the wake). Every figure below comes from ``signoff sim
-signoff/leef.toml wake --corner CORNER --samples 0`` on commit 6989ed3, with CCCII1 extracted. The
-LP settling times are those of the +0.25 Io1 and the -0.25 Io1 wake, in that order.
+the enable edge). The HP pin is held at vgnd until bias-ready, so that it can't lift the HP fold of
+CCCII1 in a second wake (Design failures, Room of the npn line and the damping folds). Bias-ready
+waits for a replica of the damping Y shift of CCCII1, and io1 and io2 are boosted until that
+replica trips (Design failures, Release on a replica of the damping Y shift, and Boost of the Io
+lines during the wake). Every figure below comes from ``signoff sim signoff/leef.toml wake
+--corner CORNER --samples 0`` on the cells of commit 2b5153a, with CCCII1 extracted. The LP
+settling times are those of the +0.25 Io1 and the -0.25 Io1 wake, in that order.
 
-.. list-table:: wake bench on commit 6989ed3
+.. list-table:: wake bench on the cells of commit 2b5153a
    :header-rows: 1
    :widths: 14 12 34 22 18
 
@@ -139,29 +141,30 @@ LP settling times are those of the +0.25 Io1 and the -0.25 Io1 wake, in that ord
      - LP settling (us)
      - Second wake (us)
    * - typical
-     - 1.050
-     - CCCII3 HP copy ``xc3.xqb2``, 2.004 us
-     - 0.830, 0.827
-     - 0.819
+     - 1.075
+     - CCCII3 HP copy ``xc3.xqb2``, 4.550 us
+     - 0.814, 0.802
+     - 0.804
    * - slow_hot
      - 1.055
      - CCCII3 HP copy ``xc3.xqb2``, 2.005 us
-     - 0.889, 0.775
-     - 0.879
+     - 0.801, 0.827
+     - 0.811
    * - fast_cold
-     - 1.075
-     - CCCII1 HP copy ``xc1.xqha``, 3.003 us
-     - 0.879, 0.835
-     - 0.874
+     - 1.084
+     - CCCII3 HP copy ``xc3.xqb2``, 0.794 us
+     - 0.827, 0.831
+     - 0.821
    * - slow_cold
-     - 1.075
-     - vgnd buffer sink ``xvgnd.xout_q1``, 4.788 us
-     - 1.099, 1.048
-     - 1.079
+     - 1.077
+     - CCCII3 HP copy ``xc3.xqb2``, 1.008 us
+     - 1.024, 1.059
+     - 1.018
 
 Rows wake_settle and vce_enable_edges are met at every corner, and the wake is under the 1.2 us
-design target at slow_cold too. At typical and slow_hot the peak is a CCCII3 HP copy at the input
-step, whose collector sits on the HP pin, about one vgnd above its emitter. On commit 80fb388, before
+design target at slow_cold too. At every corner the peak is the CCCII3 HP copy ``xc3.xqb2``, whose
+collector sits on the HP pin, about one vgnd above its emitter: at the input step at slow_hot, in
+the second wake at typical and in the first wake at fast_cold and slow_cold. On commit 80fb388, before
 these changes, the wake at slow_cold took 1.68 and 1.54 us and the falling edge gave 1.217 V on
 ``xc1.xqha`` (``signoff sim`` at slow_cold).
 

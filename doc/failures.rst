@@ -879,13 +879,13 @@ Room of the npn line and the damping folds
 Cause
    The THD row was widened from twenty samples to eighty (lp_thd_mismatch_80), because twenty
    kept the DC part of ix2 between -0.86 and +0.51 Io2. On the cells of commit 9ab7fae
-   (``signoff sim signoff/leef.toml thd --corner typical``) twelve of the eighty were missed. In
-   samples 55 and 78 (-23.0 and -8.5 dBc, LP resting at -1.19 and -1.91 uA) CCCII2's npn line cut
-   off on one half of the tone. xqm folded 3 Io, so the line rested at Io - ix2, and a DC part of
-   ix2 near +0.8 Io2 left it less room than the 0.25 Io1 peak. Copies of the two sample decks with
-   xmfm three times as wide and the give-back pairs twice as wide, which keeps the random draws,
-   gave -43.6 dBc for sample 55 and -29.9 dBc for sample 78 (hand runs, typical), where LP then
-   rested at -1.55 uA, past what the bench's following stage takes.
+   (``signoff sim signoff/leef.toml thd --corner typical``) twelve of the eighty were missed, worst
+   samples 55 and 78 (-23.0 and -8.5 dBc, LP resting at -1.19 and -1.91 uA). xqm folded 3 Io, so
+   CCCII2's npn line rested at Io - ix2, and a positive DC part of ix2, which a negative LP offset
+   shows, leaves it less room than the tone needs. Copies of the two sample decks with xmfm three
+   times as wide and the give-back pairs twice as wide, so that the line rests at 2 Io with the
+   same random draws, gave -43.6 dBc for sample 55 and -29.9 dBc for sample 78 (hand runs,
+   typical), where LP then rested at -1.55 uA, past what the bench's following stage takes.
 
 Attempts
    Each was run with ``signoff sim signoff/leef.toml thd --corner typical`` over the eighty

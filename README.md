@@ -49,55 +49,55 @@ Every figure is taken with iin driven from a current source of 1 MOhm to vgnd an
 and each output loaded by the X input of a following stage (`bench/fixture.spice`). With less
 capacitance from the source to vss, Q at Ib1/Ia1 = 4 and the shape error are higher: with 500 kOhm
 and 100 fF to vgnd and nothing to vss, hand runs of the quality and response decks at typical on
-commit 637a7f0 gave Q errors of 6.12 % and 25.3 % and a shape error of 9.84 %, against 4.66 %,
-23.3 % and 6.18 % with the bench source.
+the cells of commit 2b5153a gave Q errors of 4.46 % and 14.7 % and a shape error of 10.4 %, against
+3.04 %, 12.99 % and 6.79 % with the bench source.
 
-From `.ci/run` on a clean clone of commit 8cb8e45 with an empty HOME: the whole sign-off
-(`signoff run signoff/leef.toml`), which with the rest of CI took 1505 s on eight cores, at the four
-corners and over the fixed-seed mismatch samples. The table is copied from `spec/table.md` of that
-run. Every figure of the filter comes from the extracted CCCII1 (`build/netlist/leef_cccii1.spice`)
-with the other blocks on their schematics, which signoff's status column calls "on the schematic"
-because those blocks are not drawn. The run ended SIGNOFF OPEN: 12 of the 23 rows were met at
-every corner and sample, among them q_error_1 and lp_thd_mismatch. Every row that is missed or not
-measured stands in `signoff/pending` with its reason. q_error_4 is missed at fast_cold, -40 C, with
-28.6 %, and met at the other three corners (worst 23.3 % at typical). The Q mismatch rows are
-missed in seven and five of the ten samples. function_typical is missed at 6.18 %. Our own row
-lp_thd_mismatch_20 is missed in four of twenty samples, where the DC offset of the LP output
-overdrives the following stage or leaves CCCII2's X stage a low rest (Design failures, section
-Low-pass output room). The model, controller and flow rows are not built yet. The Q, drift and
-THD figures come from decks that wake the filter from a supply ramp rather than from an operating
+From `.ci/run` on a clean clone of commit ff34086 with an empty HOME: the whole sign-off
+(`signoff run signoff/leef.toml`), which with the rest of CI took 3591 s on eight cores, at the
+four corners and over the fixed-seed mismatch samples. The table is copied from `spec/table.md` of
+that run. Every figure of the filter comes from the extracted CCCII1
+(`build/netlist/leef_cccii1.spice`) with the other blocks on their schematics, which signoff's
+status column calls "on the schematic" because those blocks are not drawn. The run ended SIGNOFF
+OPEN: 13 of the 23 rows were met at every corner and sample, among them both Q rows and
+lp_thd_mismatch. Every row that is missed or not measured stands in `signoff/pending` with its
+reason. The Q mismatch rows are missed in four of the ten samples each. function_typical is missed
+at 6.79 %. Our own row lp_thd_mismatch_80 is missed in four of eighty samples: in three the DC
+part of ix2 leaves CCCII2's X stage a low rest and a second harmonic, and in one the DC offset of
+the LP output overdrives the following stage (Design failures, section Room of the npn line and
+the damping folds). The model, controller and flow rows are not built yet. The Q, drift and THD
+figures come from decks that wake the filter from a supply ramp rather than from an operating
 point, and Q and f0 from the band-pass response to a current pulse (Design failures, section Pulse
 response of the quality and drift decks). The table gives no figure for a row with a corner or
 sample that gave no value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 change from its 27 C value across -40 to 85 C, 10 MHz setting | at most 3 | 1.6767 | % | slow_hot | 1.1104 | 1.6767 | met on the schematic |
-| Q error from its set value at Ib1/Ia1 = 1, 10 MHz setting | at most 12 | 5.9634 | % | fast_cold | 2.6204 | 5.9634 | met on the schematic |
-| Q error from its set value at Ib1/Ia1 = 4, 10 MHz setting | at most 25 | 28.612 | % | fast_cold | 14.492 | 28.612 | missed on the schematic |
-| enable edge to low-pass output within 2% of final, Q = 1, DC input 0.25 Io1 | at most 1.5 | 1.0408 | us | slow_cold | 0.75664 | 1.0408 | met on the schematic |
-| power-down supply current at 85 C | at most 100 | 4.9169 | nA | fast_cold temp=85 | 0.25401 | 4.9169 | met on the schematic |
-| low-pass THD at f0/10, 0.25 Io1 peak input | at most -35 | -38.091 | dBc | slow_hot | -43.911 | -38.091 | met on the schematic |
-| power at 3.3 V, 10 MHz setting | at most 0.35 | 0.29673 | mW | typical | 0.29673 | 0.29673 | met on the schematic |
+| f0 change from its 27 C value across -40 to 85 C, 10 MHz setting | at most 3 | 1.7463 | % | slow_hot | 1.1335 | 1.7463 | met on the schematic |
+| Q error from its set value at Ib1/Ia1 = 1, 10 MHz setting | at most 12 | 4.6689 | % | fast_cold | 0.74404 | 4.6689 | met on the schematic |
+| Q error from its set value at Ib1/Ia1 = 4, 10 MHz setting | at most 25 | 18.175 | % | fast_cold | 4.9721 | 18.175 | met on the schematic |
+| enable edge to low-pass output within 2% of final, Q = 1, DC input 0.25 Io1 | at most 1.5 | 1.059 | us | slow_cold | 0.80111 | 1.059 | met on the schematic |
+| power-down supply current at 85 C | at most 100 | 4.9802 | nA | fast_cold temp=85 | 0.25761 | 4.9802 | met on the schematic |
+| low-pass THD at f0/10, 0.25 Io1 peak input | at most -35 | -38.332 | dBc | slow_hot | -44.273 | -38.332 | met on the schematic |
+| power at 3.3 V, 10 MHz setting | at most 0.35 | 0.3206 | mW | typical | 0.3206 | 0.3206 | met on the schematic |
 | largest collector-emitter voltage of any npn13G2 at the operating point | at most 1.2 | 1.0476 | V | slow_hot temp=85 | 1.04 | 1.0476 | met on the schematic |
-| LP, BP, HP, notch and all-pass against one fitted biquad, f0/10 to 3 f0 | at most 5 | 6.1802 | % | typical | 6.1802 | 6.1802 | missed on the schematic |
-| LP, BP, HP, notch and all-pass against one fitted biquad, f0/10 to 3 f0 | at most 10 | 7.9952 | % | fast_cold | 5.0135 | 7.9952 | met on the schematic |
-| phase margin of the signal-ground buffer loop with its real load | at least 45 | 92.292 | deg | fast_cold | 92.292 | 93.564 | met on the schematic |
+| LP, BP, HP, notch and all-pass against one fitted biquad, f0/10 to 3 f0 | at most 5 | 6.786 | % | typical | 6.786 | 6.786 | missed on the schematic |
+| LP, BP, HP, notch and all-pass against one fitted biquad, f0/10 to 3 f0 | at most 10 | 9.0766 | % | fast_cold | 5.5804 | 9.0766 | met on the schematic |
+| phase margin of the signal-ground buffer loop with its real load | at least 45 | 92.282 | deg | fast_cold | 92.282 | 93.552 | met on the schematic |
 | PTAT current after a slow supply ramp with enable high | at least 0.6 | 1.1298 | uA | slow_hot temp=-40 | 1.1298 | 2.1235 | met on the schematic |
-| Q error at Ib1/Ia1 = 1 over mismatch samples | at most 12 | 28.958 | % | typical sample 9 | 0.015241 | 28.958 | missed on the schematic |
-| Q error at Ib1/Ia1 = 4 over mismatch samples | at most 25 | 69.284 | % | typical sample 9 | 7.333 | 69.284 | missed on the schematic |
-| low-pass THD at f0/10 over mismatch samples | at most -35 | -36.816 | dBc | typical sample 5 | -42.299 | -36.816 | met on the schematic |
+| Q error at Ib1/Ia1 = 1 over mismatch samples | at most 12 | 33.91 | % | typical sample 2 | 1.9958 | 33.91 | missed on the schematic |
+| Q error at Ib1/Ia1 = 4 over mismatch samples | at most 25 | 56.915 | % | typical sample 2 | 1.206 | 56.915 | missed on the schematic |
+| low-pass THD at f0/10 over mismatch samples | at most -35 | -40.17 | dBc | typical sample 5 | -45.039 | -40.17 | met on the schematic |
 | Verilog-A model f0 against the transistors at the same corner, 10 MHz setting | at most 3 |  | % |  |  |  | not measured |
 | failed checks of the self-checking controller bench | at most 0 |  |  |  |  |  | not measured |
 | controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | router violations of the controller layout | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| untrimmed f0 at the 10 MHz setting | at least 8.5, at most 11.5 | 6.9602 | MHz | slow_hot | 6.9602 | 10.608 | missed on the schematic (stretch) |
+| untrimmed f0 at the 10 MHz setting | at least 8.5, at most 11.5 | 6.9594 | MHz | slow_hot | 6.9594 | 10.638 | missed on the schematic (stretch) |
 | lowest f0 reached by the Io setting (model) | at most 2.5 |  | MHz |  |  |  | not measured (stretch) |
 | highest f0 reached by the Io setting (model) | at least 20 |  | MHz |  |  |  | not measured (stretch) |
-| largest collector-emitter voltage of any npn13G2 through en 1, 0, 1 with the input held | at most 1.2 | 1.0721 | V | slow_cold | 1.05 | 1.0721 | met on the schematic |
-| low-pass THD at f0/10, 0.25 Io1 peak input, over twenty mismatch samples | at most -35 | -27.799 | dBc | typical sample 14 | -43.996 | -27.799 | missed on the schematic |
+| largest collector-emitter voltage of any npn13G2 through en 1, 0, 1 with the input held | at most 1.2 | 1.0836 | V | fast_cold | 1.0554 | 1.0836 | met on the schematic |
+| low-pass THD at f0/10, 0.25 Io1 peak input, over eighty mismatch samples | at most -35 | -28.88 | dBc | typical sample 47 | -46.453 | -28.88 | missed on the schematic |
 
 The drawn block alone (`signoff run signoff/cccii1.toml`, the same CI run) ended SIGNOFF PASS: DRC
 clean, LVS matched and the k1 error of CCCII1 within 5 % at the four corners on its extracted
@@ -105,7 +105,7 @@ netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| error of k1 from 1/4 at qsel = 3, BP copy against the v2 copy | at most 5 | 2.4046 | % | slow_hot | 0.029136 | 2.4046 | met |
+| error of k1 from 1/4 at qsel = 3, BP copy against the v2 copy | at most 5 | 2.3407 | % | slow_hot | 0.019081 | 2.3407 | met |
 
 ## Supply current by block
 
