@@ -889,8 +889,9 @@ Cause
 
 Attempts
    Each was run with ``signoff sim signoff/leef.toml thd --corner typical`` over the eighty
-   samples and with the quality and response decks at typical and fast_cold. Added devices move
-   the random draws, so each run has new samples.
+   samples and with the quality deck at typical and fast_cold. The response deck ran at typical
+   for attempt 1 and at all four corners for attempt 2. Added devices move the random draws, so
+   each run has new samples.
 
    1. The npn line at 2 Io: three fold units in xmfm (4 Io) and four give-back units each on v1
       and on the HP pin. The emitter resistors stay at 31 kOhm, so gm RE is near 4. Six samples
@@ -898,8 +899,9 @@ Attempts
       the fold of CCCII1's damping stage (fd) at 1.10 to 1.41 V against 1.69 V, and in sample 47
       the BP and HP folds as well: the damping push pair took the whole fold. Samples 70 and 71
       (-33.1 and -34.2 dBc, LP at +1.49 and +1.41 uA) gave a second harmonic alone, and in
-      sample 19 (-33.2 dBc) LP reached -2.04 uA, past the -1.6 uA that the following stage takes. The faster line lowered the Q errors at typical from 4.66 %
-      and 23.35 % to 2.37 % and 12.19 %, and at fast_cold to 3.82 % and 17.18 %. The shape error
+      sample 19 (-33.2 dBc) LP reached -2.04 uA, past the -1.6 uA that the following stage
+      takes. The faster line lowered the Q errors at typical from 4.66 % and 23.35 % to 2.37 %
+      and 12.19 %, and at fast_cold to 3.82 % and 17.18 %. The shape error
       at typical rose from 6.18 % to 6.40 %, and leads of 20 and 45 fF in place of 30 fF gave
       6.38 % and 6.46 %. The supply rose by 3 Io2, to 94.75 uA.
    2. Attempt 1 with a sixth fold unit and a second output sink for the damping stage and its BP
