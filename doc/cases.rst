@@ -5,8 +5,9 @@ Some cases from the plan review reach no locked row, and some checks of the benc
 are worth keeping. Each is a bench of ``bench/cases/cases.toml`` with a make target, run at one
 corner (``CORNER=typical`` by default), and its result is written here, failures too. Every run
 below is ``signoff sim bench/cases/cases.toml BENCH --corner typical``. Every bench of ``make
-cases``, ``make start`` and ``make power_blocks`` ran on commit 2b5153a, with CCCII2's npn line at
-2 Io and the damping folds of CCCII1 at six units, and drift_parts on commit 0026915.
+cases``, ``make start`` and ``make power_blocks`` ran on the cells of commit 2b5153a, with
+CCCII2's npn line at 2 Io and the damping folds of CCCII1 at six units, in a working tree whose
+cells differed from that commit in comments only. drift_parts ran on commit 0026915.
 
 .. list-table::
    :header-rows: 1
@@ -43,18 +44,19 @@ cases``, ``make start`` and ``make power_blocks`` ran on commit 2b5153a, with CC
    * - wake_q4_g4 (``make cases``)
      - wake at qsel = 3 and gsel = 3, DC input of +0.25 Io1 and then -0.25 Io1
      - on commit 2b5153a LP settles within 2 % 1.79 and 2.06 us after the enable edge, at -1.14
-       and +2.00 uA, and 0.50 and 1.05 us after the input reverses at 4 us. The polarity that ends negative dips
-       to -7.0 uA at that edge. On commit 407eb5f, with CCCII2's npn line at Io, the polarity that drives LP
-       negative did not settle: at gain 4 that input put ix2 at Io, the rest of the line, and the
-       line cut off.
+       and +2.00 uA, and 0.50 and 1.05 us after the input reverses at 4 us. The polarity that
+       ends negative dips to -7.0 uA at that edge. On commit 407eb5f, with CCCII2's npn line at
+       Io, the polarity that drives LP negative did not settle: at gain 4 that input put ix2 at
+       Io, the rest of the line, and the line cut off.
    * - wake_f0_q4 (``make cases``)
      - wake at fsel = 0 and qsel = 3, the slowest setting, DC input of 0.25 Io1 at that code
        (67 nA), against the release by bias-ready
      - on commit 2b5153a LP settles within 2 % 9.05 and 10.04 us after the enable edge, before the
        input reverses at 12 us. It dips to -3.55 uA before 1.5 us, its swing stays near 0.4 uA peak
        to peak from 2 to 5 us, and then it decays to 1 nA by 10 us. Why the swing holds from 2 to
-       5 us is not known. After the input edge LP ends at 72 and -57 nA. On commit 407eb5f, with CCCII2's npn line at Io, LP fell to -7.5 uA
-       between 1.5 and 3 us and still swung by up to 0.6 uA at 12 us.
+       5 us is not known. After the input edge LP ends at 72 and -57 nA. On commit 407eb5f,
+       with CCCII2's npn line at Io, LP fell to -7.5 uA between 1.5 and 3 us and still swung by
+       up to 0.6 uA at 12 us.
    * - power_blocks (``make power_blocks``)
      - supply current of each block of the running filter at the 10 MHz setting, from a copy of the
        core in the deck with one vdd net a block
